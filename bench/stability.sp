@@ -1,0 +1,148 @@
+minstim loop stability of both drivers at codes 31 and 1, and of the readout
+
+.include $ROOT/bench/include/ibias_source.spice
+
+vdd vdd 0 {vdd}
+xibias ibias vdd ibias_source
+
+vpd pd_in 0 0
+rpd pd_in pd 1k
+vpdb pdb_in 0 {vdd}
+rpdb pdb_in pdb 1k
+
+* code lines through 1 kOhm, code 31 first
+vd0 d0_in 0 {vdd}
+vd1 d1_in 0 {vdd}
+vd2 d2_in 0 {vdd}
+vd3 d3_in 0 {vdd}
+vd4 d4_in 0 {vdd}
+vd0b d0b_in 0 0
+vd1b d1b_in 0 0
+vd2b d2b_in 0 0
+vd3b d3b_in 0 0
+vd4b d4b_in 0 0
+rd0 d0_in d0 1k
+rd1 d1_in d1 1k
+rd2 d2_in d2 1k
+rd3 d3_in d3 1k
+rd4 d4_in d4 1k
+rd0b d0b_in d0b 1k
+rd1b d1b_in d1b 1k
+rd2b d2b_in d2b 1k
+rd3b d3b_in d3b 1k
+rd4b d4b_in d4b 1k
+
+xbias ibias repd_snk repd_src vref_snk vref_src vcm vth_hi vth_lo ib_servo_snk ib_ref_snk ib_servo_src ib_ref_src ib_rdo ib_cmp_hi ib_cmp_lo pd pdb vdd 0 bias
+
+* readout in its connect phase, loaded by the window comparators
+vconn conn_in 0 {vdd}
+rconn conn_in conn 1k
+vquiet quiet_in 0 0
+rquiet quiet_in quiet 1k
+vrdo_elec rdo_source 0 dc 0 ac 0
+rrdo_elec rdo_source rdo_elec 2k
+xreadout rdo_elec vro vcm conn quiet quiet conn pd pdb ib_rdo vdd 0 readout
+xcmp_hi vro vth_hi quiet hi pd pdb ib_cmp_hi vdd 0 latch_comp
+xcmp_lo vth_lo vro quiet lo pd pdb ib_cmp_lo vdd 0 latch_comp
+* the sense and feedback nodes float in the connect phase; these inductors give them
+* their reset voltages at the operating point and are open at loop frequencies
+lsense xreadout.sense vcm 1e12
+lfeedback xreadout.feedback vro 1e12
+
+* the drivers wired from their leaves, with an injection source at each amplifier feedback input
+* loops: 1 sink servo, 2 sink reference, 3 source servo, 4 source reference
+xarray_snk elec_snk outd_snk repd_snk vg_snk vc_snk idle_snk d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdd 0 sink_array
+vinj_servo_snk servo_in_snk outd_snk dc 0 ac 0
+xservo_snk repd_snk servo_in_snk vc_snk idle_snk pd pdb ib_servo_snk vdd 0 servo_amp_sink
+vinj_ref_snk ref_in_snk repd_snk dc 0 ac 0
+xref_snk ref_in_snk vref_snk vg_snk pd pdb ib_ref_snk vdd 0 ref_amp_sink
+
+xarray_src elec_src outd_src repd_src vg_src vc_src active_src d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdd 0 source_array
+vinj_servo_src servo_in_src outd_src dc 0 ac 0
+xservo_src repd_src servo_in_src vc_src active_src pd pdb ib_servo_src vdd 0 servo_amp_source
+vinj_ref_src ref_in_src repd_src dc 0 ac 0
+xref_src ref_in_src vref_src vg_src pd pdb ib_ref_src vdd 0 ref_amp_source
+
+* electrode load of 2 kOhm + 500 nF; its dc level is held 1 V from the active rail through 1 H,
+* which is open above a few Hz, because the capacitor alone leaves the operating point at the rail
+rs_snk elec_snk cap_snk 2k
+cdl_snk cap_snk 0 500n
+lhold_snk elec_snk hold_snk 1
+vhold_snk hold_snk 0 1.0
+rs_src elec_src cap_src 2k
+cdl_src cap_src vdd 500n
+lhold_src elec_src hold_src 1
+vhold_src hold_src vdd -1.0
+
+.csparam vdd_value = {vdd}
+
+.control
+set units=degrees
+foreach code 31 1
+  if $code = 1
+    alter vd1 dc = 0
+    alter vd2 dc = 0
+    alter vd3 dc = 0
+    alter vd4 dc = 0
+    alter vd1b dc = $&vdd_value
+    alter vd2b dc = $&vdd_value
+    alter vd3b dc = $&vdd_value
+    alter vd4b dc = $&vdd_value
+  end
+  foreach loop 1 2 3 4
+    alter @vinj_servo_snk[acmag] = 0
+    alter @vinj_ref_snk[acmag] = 0
+    alter @vinj_servo_src[acmag] = 0
+    alter @vinj_ref_src[acmag] = 0
+    if $loop = 1
+      alter @vinj_servo_snk[acmag] = 1
+    end
+    if $loop = 2
+      alter @vinj_ref_snk[acmag] = 1
+    end
+    if $loop = 3
+      alter @vinj_servo_src[acmag] = 1
+    end
+    if $loop = 4
+      alter @vinj_ref_src[acmag] = 1
+    end
+    ac dec 40 100 1e9
+    if $loop = 1
+      let gain = -v(outd_snk) / v(servo_in_snk)
+    end
+    if $loop = 2
+      let gain = -v(repd_snk) / v(ref_in_snk)
+    end
+    if $loop = 3
+      let gain = -v(outd_src) / v(servo_in_src)
+    end
+    if $loop = 4
+      let gain = -v(repd_src) / v(ref_in_src)
+    end
+    let magnitude = db(gain)
+    let phase = cph(gain)
+    meas ac crossover when magnitude = 0 fall = 1
+    meas ac phase_at find phase at = crossover
+    let margin = 180 + phase_at
+    echo "loop $loop code $code crossover $&crossover Hz"
+    echo "driver_pm_deg = $&margin"
+  end
+end
+
+* readout: loop gain is feedback over error at the amplifier inputs, driven from the electrode
+alter @vinj_servo_snk[acmag] = 0
+alter @vinj_ref_snk[acmag] = 0
+alter @vinj_servo_src[acmag] = 0
+alter @vinj_ref_src[acmag] = 0
+alter @vrdo_elec[acmag] = 1
+ac dec 40 100 1e9
+let gain = v(xreadout.feedback) / (v(xreadout.sense) - v(xreadout.feedback))
+let magnitude = db(gain)
+let phase = cph(gain)
+meas ac crossover when magnitude = 0 fall = 1
+meas ac phase_at find phase at = crossover
+let margin = 180 + phase_at
+echo "loop readout crossover $&crossover Hz"
+echo "readout_pm_deg = $&margin"
+.endc
+.end

@@ -1,0 +1,128 @@
+Design failures
+===============
+
+Each failure met while the channel was built, with its cause and its fix. The
+runs named are single-bench runs of ``signoff sim signoff/minstim.toml`` at the
+corner given, unless a block's own scratch deck is named.
+
+Output stage and bias
+---------------------
+
+Reference mirrors 3.3% high
+   The first full-scale run at tt_3v3_27c, with the transistor bias block in
+   the bench, gave 640.6 uA sinking and 630.2 uA sourcing. The plain mirrors
+   had their diodes near 1.5 V and their outputs near 3.2 V, and
+   channel-length modulation put the difference into the reference. Both
+   reference mirrors became self-biased wide-swing cascodes.
+
+Bias pin switch without overdrive
+   At ss_2v5_0c the nfet that releases the IBIAS pin in power-down sat at
+   1.4 V on its source, and body effect left it almost off. The bench source
+   lost compliance and full scale fell by a third. The switch is now a
+   transmission gate of w = 20 um.
+
+Body current of the sinking reference cascode
+   At ss_2v5_0c the pfet cascode of IREF_SNK drew 0.9 uA from its body into
+   its drain, 4.5% of the reference. The cascode bodies are tied to their
+   sources, and so is the body of the source array's cascode, whose body
+   current would reach the electrode.
+
+Substrate current of the sourcing reference cascode
+   At ff_4v6_70c the nfet cascode of IREF_SRC stood at 4.4 V and lost 0.4 uA to
+   the substrate (2%), with an onset near 3 V. A second nfet cascode with its
+   gate at VDD now splits the drop, so neither device exceeds about 3 V.
+
+Gate length out of range
+   Loads drawn at l = 30 um found no model: the g5v0d10v5 devices are binned
+   up to 20 um.
+
+Servo loops short of phase margin
+   The first stability run gave 42 and 32 deg on the sink servo and 23 and
+   11 deg on the source servo, at codes 31 and 1. The large low-current
+   loads sized for offset put the first-stage mirror pole near 2 to 3 MHz.
+   The servo tail and second-stage currents were doubled, the source loads
+   reduced to 960 um2 and the Miller capacitors doubled to 7.2 pF.
+
+Channel and pulses
+------------------
+
+Ports shorted by case
+   In the first channel run the anodic phase delivered nothing. SPICE node
+   names are not case sensitive, so the 1.8 V ports of ``minstim`` (SRC0, PD)
+   were the same nodes as the level-shifted nets inside it (src0, pd). The
+   internal nets now carry an ``_hv`` suffix.
+
+Cascode fully on at the start of a sink pulse
+   With the sink idle, the electrode sits near ground, the servo cannot hold
+   OUTD at REPD, and it drove the cascode gate to the rail. When RET stepped to
+   VDD at the next pulse, about 1.5 mA flowed for 3 us (2.4 nC extra). Each
+   array now decodes its own idle state from its code lines, and the servo
+   amplifier clamps the cascode gate to its off rail while idle.
+
+Gate-line charge sharing
+   A 10 us pulse of code 20 carried 4.9 nC instead of 4.0 nC. Switching about
+   5 pF of discharged bit gates onto a gate line of about 2 pF dropped VG from
+   1.41 V to 0.47 V, and the slew-limited reference amplifier then overshot to
+   2.2 V. A 20 pF reservoir cured the charge but made wake-up slow (8.4 and
+   9.9 us). The final cut has a 30 uA output stage in both reference
+   amplifiers and a 3.7 pF reservoir. A 10 us pulse then carries 4.25 nC at
+   tt_3v3_27c. The remaining 6% is servo recovery from the idle clamp at the
+   start of each pulse, 0.2% of a 200 us phase.
+
+Bench stimulus in power-down
+   The first iq run gave 1.9 uA in power-down at tt_3v3_27c because the
+   bench kept toggling the readout and strobe lines. The controller holds them
+   low in power-down, and so does the bench now.
+
+Capacitor voltage at the operating point
+   The first whole-channel runs started with 53 mV and then -49 mV on the
+   electrode capacitor, set by leakage at the operating point while the bridges
+   read zero and RET floated. The benches now start both plates at 0 V.
+
+Blocks
+------
+
+Readout gain at ff
+   The folded-cascode gain fell to 40 dB at ff because the l = 2 um pfet
+   cascodes drew impact-ionization current at 3 V. They are l = 4 um.
+
+Readout offset
+   A plain unity-gain reset left about 6 mV sigma at VRO. The feedback
+   capacitor's far plate is now held at VCM during reset, so the offset is
+   stored and cancels in the connect phase.
+
+Readout loop opening at ss
+   An nfet-only switch to VRO turned off above about 1.3 V at ss, 2.5 V, and
+   the loop opened. It is a transmission gate.
+
+Readout switch overlap
+   The level shifters rise fast and fall slowly, so RSTB and CONN rose before
+   RST fell, which gave -3.4 to -5.2 mV at ELEC and a gain of 1.78 at ff. The
+   plate and offset switches are driven through a late-release inverter pair.
+
+Latch master and slave both open
+   On a slow STROBE fall the first flip-flop let a changed decision through.
+   The master now runs on a strobe copy delayed by 85 to 210 ns.
+
+Latch state lost at ff
+   Held latch nodes flipped in ff transients at ngspice's default tolerance,
+   when a 15 ns step crossed a strobe edge. The latches are static NAND
+   latches, and every run uses reltol = 1e-4.
+
+Level shifter power-up at ss
+   With a keeper alone, the shifter settled mid-rail after a supply ramp at
+   ss, 2.5 V, 0 C. It now has 50 fF of capacitive asymmetry, a wider pull-up
+   on one side and a stronger keeper.
+
+Logic
+-----
+
+Reset state under Verilator
+   Verilator starts every register at zero and sees no RSTN edge when reset
+   is held from time 0, so pd and both RET lines read 0 until the first clock.
+   The register state after reset is now all zeros, with pd and ret_gnd
+   decoded as inverted registers.
+
+Library name from vlnggen
+   With .sv sources vlnggen writes a hidden ``.so``, because it names the
+   library after a ``.v`` argument. The Makefile renames it.

@@ -1,0 +1,74 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+
+set plots [measure::read_raw [file join $::env(SIGNOFF_DIR) channel.raw]]
+set times [measure::vector $plots time]
+set top [measure::vector $plots v(cap_top)]
+set return [measure::vector $plots v(ret)]
+set load [measure::vector $plots i(vload)]
+set vdig $::env(SIGNOFF_VDIG)
+
+set capacitor {}
+foreach high $top low $return {
+    lappend capacitor [expr {$high - $low}]
+}
+
+# a driver is active while any of its code lines is high
+foreach side {snk src} {
+    set lines {}
+    foreach bit {0 1 2 3 4} {
+        lappend lines [measure::vector $plots v($side$bit)]
+    }
+    set active {}
+    foreach b0 [lindex $lines 0] b1 [lindex $lines 1] b2 [lindex $lines 2] b3 [lindex $lines 3] b4 [lindex $lines 4] {
+        lappend active [expr {max($b0, $b1, $b2, $b3, $b4)}]
+    }
+    set pulses($side) [measure::intervals $times $active [expr {$vdig / 2.0}]]
+}
+
+# phases last 200 us, balance pulses 10 us
+set cathodic {}
+foreach interval $pulses(snk) {
+    lassign $interval start stop
+    if {$stop - $start > 100e-6} {
+        set cathodic $interval
+        break
+    }
+}
+if {$cathodic eq ""} {
+    error "no cathodic phase found"
+}
+set anodic {}
+foreach interval $pulses(src) {
+    lassign $interval start stop
+    if {$start > [lindex $cathodic 1] && $stop - $start > 100e-6} {
+        set anodic $interval
+        break
+    }
+}
+if {$anodic eq ""} {
+    error "no anodic phase found"
+}
+set anodic_end [lindex $anodic 1]
+
+# finish pulses run back to back, so pulses are counted in whole clock cycles
+set balance 0
+foreach side {snk src} {
+    foreach interval $pulses($side) {
+        lassign $interval start stop
+        if {$start > $anodic_end} {
+            incr balance [expr {max(1, round(($stop - $start) / 10e-6))}]
+        }
+    }
+}
+
+set cathodic_charge [expr {-[measure::charge $times $load {*}$cathodic]}]
+set anodic_charge [measure::charge $times $load {*}$anodic]
+set imbalance [expr {abs([measure::value_at $times $capacitor $anodic_end])}]
+set residual [measure::value_at $times $capacitor [expr {$anodic_end + 1e-3}]]
+
+puts "cathodic_nc = [expr {$cathodic_charge * 1e9}]"
+puts "anodic_nc = [expr {$anodic_charge * 1e9}]"
+puts "balance_pulses = $balance"
+puts "imbalance_mv = [expr {$imbalance * 1e3}]"
+puts "residual_mv = [expr {$residual * 1e3}]"

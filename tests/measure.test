@@ -1,0 +1,157 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tcl measure.tcl]
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# synthetic pulse of 124 nC
+test pulse-charge {620 uA for 200 us with 1 us edges carries 124 nC} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set charge [measure::charge [measure::vector $plots time] [measure::vector $plots i(velec)] 0 3e-4]
+    near $charge 124e-9 1e-9
+} -result 1
+
+test pulse-window {half the plateau carries 62 nC} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set charge [measure::charge [measure::vector $plots time] [measure::vector $plots i(velec)] 11e-6 111e-6]
+    near $charge 62e-9 1e-9
+} -result 1
+
+test pulse-edge {the rising edge alone carries 0.31 nC} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set charge [measure::charge [measure::vector $plots time] [measure::vector $plots i(velec)] 10e-6 11e-6]
+    near $charge 0.31e-9 1e-9
+} -result 1
+
+test pulse-average {averaged over the 300 us record the pulse is 413.3 uA} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set times [measure::vector $plots time]
+    set average [measure::average $times [measure::vector $plots i(velec)] 0 3e-4]
+    near $average [expr {124e-9 / 3e-4}] 1e-9
+} -result 1
+
+test pulse-outside {a window beyond the record fails} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw]]
+    measure::charge [measure::vector $plots time] [measure::vector $plots i(velec)] 0 4e-4
+} -returnCodes error -match glob -result {*outside the record*}
+
+# raw files that must fail
+test raw-truncated {a truncated raw file fails} -body {
+    measure::read_raw [file join $cases truncated.raw]
+} -returnCodes error -match glob -result {*truncated*}
+
+test raw-missing {a missing raw file fails} -body {
+    measure::read_raw [file join $cases no_such_file.raw]
+} -returnCodes error -match glob -result {*missing*}
+
+test raw-garbled {a garbled value fails} -body {
+    measure::read_raw [file join $cases garbled.raw]
+} -returnCodes error -match glob -result {*not a number*}
+
+test raw-no-vector {an absent vector fails} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw]]
+    measure::vector $plots i(vnone)
+} -returnCodes error -match glob -result {*found in 0 plots*}
+
+# mismatch, both orders
+test mismatch-source-high {source above sink is positive} -body {
+    near [measure::mismatch_pct 630e-6 610e-6] 3.225806 1e-6
+} -result 1
+
+test mismatch-sink-high {sink above source is negative} -body {
+    near [measure::mismatch_pct 610e-6 630e-6] -3.225806 1e-6
+} -result 1
+
+test worst-first {the largest magnitude wins when it comes first} -body {
+    measure::worst {-3.0 1.0 2.5}
+} -result -3.0
+
+test worst-last {the largest magnitude wins when it comes last} -body {
+    measure::worst {2.5 1.0 -3.0}
+} -result -3.0
+
+test worst-empty {no values fail} -body {
+    measure::worst {}
+} -returnCodes error -match glob -result {*no values*}
+
+# linearity
+test linearity-known {code 2 half an lsb high gives 0.5 lsb dnl and inl} -body {
+    set plots [measure::read_raw [file join $cases codes.raw]]
+    lassign [measure::linearity [measure::vector $plots i(isnk)]] dnl inl
+    list [near $dnl 0.5 1e-9] [near $inl 0.5 1e-9]
+} -result {1 1}
+
+test linearity-ideal {an ideal sweep has no error} -body {
+    lassign [measure::linearity {0 2e-5 4e-5 6e-5 8e-5}] dnl inl
+    list [expr {$dnl < 1e-9}] [expr {$inl < 1e-9}]
+} -result {1 1}
+
+test linearity-doubled-step {a missing code gives a dnl of -1} -body {
+    lassign [measure::linearity {0 2e-5 2e-5 6e-5}] dnl inl
+    near $dnl 1.0 1e-9
+} -result 1
+
+# records
+test value-at-edge {the pulse is 310 uA half way up its rising edge} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw]]
+    near [measure::value_at [measure::vector $plots time] [measure::vector $plots i(velec)] 10.5e-6] 310e-6 1e-9
+} -result 1
+
+test value-at-outside {a time beyond the record fails} -body {
+    measure::value_at {0 1 2} {0 1 2} 3
+} -returnCodes error -match glob -result {*outside the record*}
+
+test intervals-pulse {the pulse is above half height from 10.5 us to 210.5 us} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set found [measure::intervals [measure::vector $plots time] [measure::vector $plots i(velec)] 310e-6]
+    lassign [lindex $found 0] start stop
+    list [llength $found] [near $start 10.5e-6 1e-9] [near $stop 210.5e-6 1e-9]
+} -result {1 1 1}
+
+test intervals-two {two pulses give two intervals, in order} -body {
+    measure::intervals {0 1 2 3 4 5 6} {0 1 0 0 1 1 0} 0.5
+} -result {{0.5 1.5} {3.5 5.5}}
+
+test intervals-open {a record that ends high closes its last interval at the end} -body {
+    measure::intervals {0 1 2} {0 1 1} 0.5
+} -result {{0.5 2}}
+
+# settling
+proc exponential {tau step count} {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index * $step}]
+        lappend times $time
+        lappend values [expr {$time < 1e-6 ? 0.0 : 620e-6 * (1.0 - exp(-($time - 1e-6) / $tau))}]
+    }
+    return [list $times $values]
+}
+
+test settling-exponential {a 1 us time constant settles to 2% in 3.91 us} -body {
+    lassign [exponential 1e-6 1e-9 40000] times values
+    near [measure::settling $times $values 1e-6 40e-6 0.02] 3.912e-6 1e-3
+} -result 1
+
+test settling-slower {a 2 us time constant takes twice as long} -body {
+    lassign [exponential 2e-6 1e-9 60000] times values
+    near [measure::settling $times $values 1e-6 60e-6 0.02] 7.824e-6 1e-3
+} -result 1
+
+test settling-overshoot {a late excursion outside the band sets the time} -body {
+    near [measure::settling {0 1 2 3 4 5 6} {0 1.0 1.0 1.1 1.0 1.0 1.0} 0 6 0.02] 3.8 1e-9
+} -result 1
+
+test settling-empty {an empty window fails} -body {
+    measure::settling {0 1 2} {0 1 1} 2 1 0.02
+} -returnCodes error -match glob -result {*empty*}
+
+set failed [expr {$::tcltest::numTests(Failed) > 0}]
+puts "[expr {$::tcltest::numTests(Passed)}] passed, $::tcltest::numTests(Failed) failed"
+cleanupTests
+exit $failed
