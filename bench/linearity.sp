@@ -50,6 +50,6 @@ set filetype=ascii
 dc vcode 0 31 1
 let isnk = -i(velec_snk)
 let isrc = i(velec_src)
-write linearity.raw isnk isrc
+write linearity.raw v(code) isnk isrc
 .endc
 .end

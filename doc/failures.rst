@@ -64,10 +64,18 @@ Gate-line charge sharing
    5 pF of discharged bit gates onto a gate line of about 2 pF dropped VG from
    1.41 V to 0.47 V, and the slew-limited reference amplifier then overshot to
    2.2 V. A 20 pF reservoir cured the charge but made wake-up slow (8.4 and
-   9.9 us). The final cut has a 30 uA output stage in both reference
-   amplifiers and a 3.7 pF reservoir. A 10 us pulse then carries 4.25 nC at
-   tt_3v3_27c. The remaining 6% is servo recovery from the idle clamp at the
-   start of each pulse, 0.2% of a 200 us phase.
+   9.9 us at tt_3v3_27c). The final cut has a 30 uA output stage in both
+   reference amplifiers and a 3.7 pF reservoir. A 10 us pulse then carries
+   4.25 nC at tt_3v3_27c. The remaining 6% is servo recovery from the idle
+   clamp at the start of each pulse, 0.2% of a 200 us phase.
+
+Floating common drain of an idle driver
+   With every bit off, OUTD had no dc path. The linearity sweep found a
+   different operating point at code 0 on each run (up to 1.8 uA), and at
+   wake-up the source servo started from whatever state OUTD had drifted to,
+   which gave 5.1 us at tt_3v3_27c and 7.7 us at ss_2v5_0c. Each array now
+   holds OUTD at its own rail through a small switch while it is idle. Code 0
+   then reads below 1 nA, and wake-up is 4.3 us at worst.
 
 Bench stimulus in power-down
    The first iq run gave 1.9 uA in power-down at tt_3v3_27c because the

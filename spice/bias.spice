@@ -23,9 +23,9 @@ xn_src_top IREF_SRC VDD n_src_top GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 ad=2
 xn_feed n_feed ngate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
 xn_feed_cas pcas ncas n_feed GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
 
-* vdd - 100 mV, 10 uA through 10 kOhm
-xn_vref VREF_SRC ngate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
-xr_vref_src VDD VREF_SRC GND sky130_fd_pr__res_high_po w=1 l=30
+* vdd - 100 mV, a half unit of 5 uA through 20 kOhm
+xn_vref VREF_SRC ngate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=6 as=6 pd=21.2 ps=21.2
+xr_vref_src VDD VREF_SRC GND sky130_fd_pr__res_high_po w=1 l=60
 
 * pmos reference, 20 kOhm keeps the stack within 2.5 V at ss
 xr_pcas pgate pcas GND sky130_fd_pr__res_high_po w=1 l=60
@@ -38,9 +38,9 @@ xp_snk_a p_snk pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=10 ad=36 as=36 
 xp_snk_b p_snk pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=10 ad=36 as=36 pd=121.2 ps=121.2
 xp_snk_cas IREF_SNK pcas p_snk p_snk sky130_fd_pr__pfet_g5v0d10v5 w=120 l=2 ad=72 as=72 pd=241.2 ps=241.2
 
-* 100 mV, 10 uA through 10 kOhm
-xp_vref VREF_SNK pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=10 ad=36 as=36 pd=121.2 ps=121.2
-xr_vref_snk VREF_SNK GND GND sky130_fd_pr__res_high_po w=1 l=30
+* 100 mV, a half unit of 5 uA through 20 kOhm
+xp_vref VREF_SNK pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 ad=18 as=18 pd=61.2 ps=61.2
+xr_vref_snk VREF_SNK GND GND sky130_fd_pr__res_high_po w=1 l=60
 
 * window string, 10 uA: VTH_HI 1.1 V, VCM 1.0 V, VTH_LO 0.9 V
 xp_string VTH_HI pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=10 ad=36 as=36 pd=121.2 ps=121.2

@@ -81,6 +81,9 @@ xidle_n2 IDLE D2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd
 xidle_n3 IDLE D3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xidle_n4 IDLE D4 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
+* common drain held at ground while idle, so no node of the idle driver floats
+xidle_hold OUTD IDLE GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
 * cascode, 620 uA at vgs near 1.05 V so that 0.3 V vds still holds
 xcascode ELEC VC OUTD GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=120.0 as=120.0 pd=401.2 ps=401.2
 

@@ -81,6 +81,9 @@ xactive_n2 active_2 D2B active_3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1
 xactive_n3 active_3 D3B active_4 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xactive_n4 active_4 D4B GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 
+* common drain held at vdd while idle, so no node of the idle driver floats
+xidle_hold OUTD ACTIVE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
 * cascode, 620 uA at vsg near 1.2 V so that 0.3 V vsd still holds
 xcascode ELEC VC OUTD OUTD sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 ad=300.0 as=300.0 pd=1001.2 ps=1001.2
 
