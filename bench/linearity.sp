@@ -1,17 +1,19 @@
 minstim linearity, codes 0 to 31 of each polarity at 1 V driver drop
 
 .include $ROOT/bench/include/ibias_source.spice
+.include $ROOT/bench/include/driver_pair.spice
 .include $ROOT/spice/sink_driver.spice
 .include $ROOT/spice/source_driver.spice
 
 vdd vdd 0 {vdd}
-xibias ibias vdd ibias_source
 
-* code lines from a swept code voltage, through 1 kOhm
+* control lines through 1 kOhm
 vpd pd_in 0 0
 rpd pd_in pd 1k
 vpdb pdb_in 0 {vdd}
 rpdb pdb_in pdb 1k
+
+* code lines from a swept code voltage, through 1 kOhm
 vcode code 0 0
 bbit0 d0_in 0 v = {vdd} * (floor(v(code) + 0.25) - 2 * floor((v(code) + 0.25) / 2))
 bbit1 d1_in 0 v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.25) / 4))
@@ -34,13 +36,7 @@ rd2b d2b_in d2b 1k
 rd3b d3b_in d3b 1k
 rd4b d4b_in d4b 1k
 
-xbias ibias repd_snk repd_src vref_snk vref_src vcm vth_hi vth_lo ib_servo_snk ib_ref_snk ib_servo_src ib_ref_src ib_rdo ib_cmp_hi ib_cmp_lo pd pdb vdd 0 bias
-xload_rdo ib_rdo ib_rdo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
-xload_hi ib_cmp_hi ib_cmp_hi 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
-xload_lo ib_cmp_lo ib_cmp_lo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
-
-xsink elec_snk d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b repd_snk vref_snk ib_servo_snk ib_ref_snk pd pdb vdd 0 sink_driver
-xsource elec_src d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b repd_src vref_src ib_servo_src ib_ref_src pd pdb vdd 0 source_driver
+xdrivers elec_snk elec_src d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b pd pdb vdd driver_pair
 
 velec_snk elec_snk 0 1.0
 velec_src elec_src vdd -1.0

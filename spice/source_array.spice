@@ -3,20 +3,20 @@
 * 20 uA at 100 mV vsd and vsg near 1.75 V, 0.15% sigma at 162 um2
 xreplica REPD VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 
-* bit 0
+* bit 0, 1 unit
 xb0_0 OUTD g0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 
-* bit 1
+* bit 1, 2 units
 xb1_0 OUTD g1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb1_1 OUTD g1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 
-* bit 2
+* bit 2, 4 units
 xb2_0 OUTD g2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb2_1 OUTD g2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb2_2 OUTD g2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb2_3 OUTD g2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 
-* bit 3
+* bit 3, 8 units
 xb3_0 OUTD g3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb3_1 OUTD g3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb3_2 OUTD g3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
@@ -26,7 +26,7 @@ xb3_5 OUTD g3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd
 xb3_6 OUTD g3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb3_7 OUTD g3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 
-* bit 4
+* bit 4, 16 units
 xb4_0 OUTD g4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb4_1 OUTD g4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb4_2 OUTD g4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
@@ -44,15 +44,15 @@ xb4_13 OUTD g4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 p
 xb4_14 OUTD g4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xb4_15 OUTD g4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 
-* edge dummies
+* edge dummies, unit size so the array edge matches its inside
 xdummy0 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xdummy1 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 
-* gate-line reservoir, 3.7 pF
+* gate-line reservoir, 3.7 pF; a larger one cut the droop at pulse start further but slowed wake-up
 xreservoir0 VG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xreservoir1 VG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* gate switches
+* gate switches, sized to settle each bit's gates in about 100 ns; the 8 and 16 unit bits get twice the width
 xon_n0 VG D0 g0 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xon_p0 VG D0B g0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xoff0 g0 D0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
@@ -69,7 +69,7 @@ xon_n4 VG D4 g4 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 
 xon_p4 VG D4B g4 VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
 xoff4 g4 D4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
 
-* active flag for the servo: nand of the complementary bit lines
+* active flag for the servo: nand of the complementary bit lines, logic devices
 xactive_p0 ACTIVE D0B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xactive_p1 ACTIVE D1B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xactive_p2 ACTIVE D2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2

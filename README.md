@@ -2,7 +2,7 @@
 
 Minstim is one bipolar current-stimulator channel for a head-mounted, inductively powered deep-brain-stimulation implant, built as a hard macro in SKY130. It drives a stimulation electrode (ELEC) against a return electrode (RET) with biphasic, cathodic-first pulses of 0 to 620 uA in 20 uA steps, from an adaptive supply of 2.5 to 4.6 V, and then balances the residual charge actively. Source and sink current must match, because any cathodic and anodic difference stays in the tissue as charge.
 
-The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 devices sits at the electrode on each side, every unit in triode at 100 mV drain-source voltage, with no mirror after a DAC. A reference amplifier holds a replica unit at 100 mV while it carries the 20 uA reference, and a servo amplifier drives a regulating cascode so that the array's common drain follows the replica's drain. The headroom is therefore 100 mV plus one cascode, and the compliance droop from 1 V to 0.4 V of driver drop is below 0.002%.
+The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 devices sits at the electrode on each side, every unit in triode at 100 mV drain-source voltage, with no mirror after a DAC. A reference amplifier holds a replica unit at 100 mV while it carries the 20 uA reference, and a servo amplifier drives a regulating cascode so that the array's common drain follows the replica's drain. The headroom is therefore 100 mV plus one cascode, and the current changes by at most 0.011% as the driver drop falls from 1 V to 0.4 V.
 
 ## Block diagram
 
@@ -27,9 +27,37 @@ Every 1.8 V control line enters through a kit standard cell at VDIG before its l
 
 ## Results
 
-Figures from `signoff run signoff/minstim.toml` on the schematic (transistors, junction areas and wire-load estimates), 2026-12-19. Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). No figure here comes from a model or an extracted layout yet.
+The schematic is simulated with junction areas and wire-load estimates. Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). No figure here comes from a model or an extracted layout yet.
 
-RESULTS_TABLE
+Every figure below is on the schematic, from the run `signoff run signoff/minstim.toml` started 2026-12-19 23:10 UTC, and gives the worst value over the corners that its row names.
+
+| Row | Limit | Worst | Corner of the worst | Range over corners |
+|---|---|---|---|---|
+| full-scale current, code 31, 1 V driver drop | 589 to 651 uA | 621.65 uA | ff_4v6_70c | 619.52 to 621.65 uA |
+| compliance droop, 1 V to 0.4 V driver drop | at most 2% | 0.0106% | ss_2v5_0c | 0.00004 to 0.0106% |
+| source/sink mismatch, mean and 3 sigma of 30 samples | within 3% | -2.17% | ff_4v6_70c | |
+| DNL, both polarities | at most 0.5 LSB | 0.0017 LSB | ss_2v5_0c | 0.00001 to 0.0017 LSB |
+| INL, both polarities | at most 1 LSB | 0.0080 LSB | ss_2v5_0c | 0.00006 to 0.0080 LSB |
+| imbalance, codes 28 and 18 | 70 to 90 mV | 80.88 mV | tt_3v3_27c | tt only |
+| residual 1 ms after the anodic phase, codes 28 and 18 | within 60 mV | -39.00 mV | ss_2v5_0c | -39.00 to -28.22 mV |
+| residual, codes 18 and 28 (project row) | within 60 mV | 26.10 mV | tt_3v3_27c | tt only |
+| wake-up to 2% of full scale | at most 5 us | 4.24 us | tt_3v3_27c | 3.83 to 4.24 us |
+| quiescent current, active | at most 250 uA | 236.1 uA | tt_3v3_27c | tt only |
+| supply current in power-down, IBIAS pin included | at most 1 uA | 0.018 uA | ff_4v6_70c | ff only |
+| phase margin, driver loops at codes 1 and 31 | at least 45 deg | 55.1 deg | ff_4v6_70c | 55.1 to 87.8 deg |
+| phase margin, readout | at least 45 deg | 88.07 deg | ff_4v6_70c | 88.07 to 88.28 deg |
+| controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, no corner | |
+
+The channel bench runs the whole channel, with the controller in d_cosim, through one biphasic pulse and its balancing:
+
+| Corner | Cathodic charge | Anodic charge | Imbalance | Balance pulses | Residual |
+|---|---|---|---|---|---|
+| tt_3v3_27c | 112.83 nC | 72.39 nC | 80.88 mV | 6 | -29.09 mV |
+| ss_2v5_0c | 112.49 nC | 72.17 nC | 80.66 mV | 5 | -39.00 mV |
+| ff_4v6_70c | 113.33 nC | 72.56 nC | 81.55 mV | 6 | -28.22 mV |
+| tt_3v3_27c, codes 18 and 28 | 72.59 nC | 112.50 nC | 79.82 mV | 6 | 26.10 mV |
+
+Not built yet, and listed in `signoff/pending` with its reason: the drawn core and its extraction, the Verilog-A model (model agreement and the efficiency stretch row), the OpenROAD flow of the controller (routing, setup and hold rows), the datasheet, and the model and layout faults.
 
 ## Tools
 
