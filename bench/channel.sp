@@ -9,62 +9,5 @@ minstim whole channel, cathodic code 28 then anodic code 18, with balancing
 
 .param code_cath = 28
 .param code_anod = 18
-.param bit_high = {vdig}
-
-* supplies through 1 Ohm
-vsupply vdd_src 0 {vdd}
-rsupply vdd_src vdd 1
-vdigital vdig_src 0 {vdig}
-rdigital vdig_src vdig 1
-xibias ibias vdd ibias_source
-
-* clock, reset and start at vdig through 1 kOhm, 5 ns edges
-vclock clock_src 0 pulse(0 {vdig} 5u 5n 5n 4.995u 10u)
-rclock clock_src clock 1k
-vreset reset_src 0 pwl(0 0 25u 0 25.005u {vdig})
-rreset reset_src rstn 1k
-* start after the balancing pass that follows reset
-vstart start_src 0 pwl(0 0 202u 0 202.005u {vdig} 212u {vdig} 212.005u 0)
-rstart start_src start 1k
-
-* codes
-vcath4 cath4 0 {bit_high * (floor(code_cath / 16) - 2 * floor(code_cath / 32))}
-vcath3 cath3 0 {bit_high * (floor(code_cath / 8) - 2 * floor(code_cath / 16))}
-vcath2 cath2 0 {bit_high * (floor(code_cath / 4) - 2 * floor(code_cath / 8))}
-vcath1 cath1 0 {bit_high * (floor(code_cath / 2) - 2 * floor(code_cath / 4))}
-vcath0 cath0 0 {bit_high * (code_cath - 2 * floor(code_cath / 2))}
-vanod4 anod4 0 {bit_high * (floor(code_anod / 16) - 2 * floor(code_anod / 32))}
-vanod3 anod3 0 {bit_high * (floor(code_anod / 8) - 2 * floor(code_anod / 16))}
-vanod2 anod2 0 {bit_high * (floor(code_anod / 4) - 2 * floor(code_anod / 8))}
-vanod1 anod1 0 {bit_high * (floor(code_anod / 2) - 2 * floor(code_anod / 4))}
-vanod0 anod0 0 {bit_high * (code_anod - 2 * floor(code_anod / 2))}
-
-* controller in d_cosim; the first node of each list is the vector's most significant bit
-aadc [clock rstn start hi lo cath4 cath3 cath2 cath1 cath0 anod4 anod3 anod2 anod1 anod0]
-+ [dclock drstn dstart dhi dlo dcath4 dcath3 dcath2 dcath1 dcath0 danod4 danod3 danod2 danod1 danod0] input_bridge
-.model input_bridge adc_bridge(in_low={vdig / 2} in_high={vdig / 2})
-actrl [dclock drstn dstart dhi dlo dcath4 dcath3 dcath2 dcath1 dcath0 danod4 danod3 danod2 danod1 danod0]
-+ [dpd dsnk4 dsnk3 dsnk2 dsnk1 dsnk0 dsrc4 dsrc3 dsrc2 dsrc1 dsrc0 dret_vdd dret_gnd drst dconn dstrobe dbusy dfail] controller
-.model controller d_cosim simulation="$ROOT/build/cosim/minstim_ctrl_cosim.so"
-adac [dpd dsnk4 dsnk3 dsnk2 dsnk1 dsnk0 dsrc4 dsrc3 dsrc2 dsrc1 dsrc0 dret_vdd dret_gnd drst dconn dstrobe dbusy dfail]
-+ [pd snk4 snk3 snk2 snk1 snk0 src4 src3 src2 src1 src0 ret_vdd ret_gnd rdo_rst rdo_conn strobe busy fail] output_bridge
-.model output_bridge dac_bridge(out_low=0 out_high={vdig} t_rise=1n t_fall=1n)
-
-* the channel
-xchannel elec ret ibias pd snk0 snk1 snk2 snk3 snk4 src0 src1 src2 src3 src4 ret_vdd ret_gnd rdo_rst rdo_conn strobe hi lo vdig vdd 0 minstim
-
-* electrode load
-vload elec elec_load 0
-rseries elec_load cap_top 2k
-cdouble cap_top ret 500n
-* the capacitor starts empty; its operating-point voltage would only reflect leakage,
-* and RET floats at the operating point because the bridges read zero there
-.ic v(cap_top)=0 v(ret)=0
-
-.control
-set filetype=ascii
-save time v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
-tran 0.2u 1.8m 0 0.5u
-write channel.raw v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
-.endc
+.include $ROOT/bench/include/channel_run.spice
 .end

@@ -1,10 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, each time by reviewers who had
-no part in it and worked only from the requirements and the plan. The first
-review gave findings 1 to 7 and the second gave findings 8 to 10. Each finding
-below held for the plan. The fix is the one built here, and the last column names the
+Two design reviews of the plan preceded design work. Findings 1 to 7 come from
+the first and findings 8 to 10 from the second. Each finding below held for the
+plan. The fix is the one built here, and the last column names the
 test or run that covers it. Rows run by ``signoff run signoff/minstim.toml``
 are named by their row, and ``make logic`` is the controller's Icarus bench.
 
@@ -40,9 +39,10 @@ are named by their row, and ``make logic`` is the controller's Icarus bench.
        and slow bias nodes give about 5.8 us.
      - high
      - Reference amplifiers apart from the servo amplifiers, with a 30 uA
-       output stage; a 3.7 pF reservoir on each gate line instead of a
-       larger one.
-     - ``wakeup`` row at every corner, pending (see ``signoff/pending``)
+       output stage, a 3.7 pF reservoir on each gate line instead of a
+       larger one, and the common drain of an idle driver held at its rail
+       so that the servo starts from a defined state.
+     - ``wakeup`` row at every corner
    * - 4
      - Both latches were strobed at the end of the connect cycle with no
        strobe line, so the controller could read the reset state as inside.

@@ -11,50 +11,50 @@ proc near {value expected tolerance} {
 
 # synthetic pulse of 124 nC
 test pulse-charge {620 uA for 200 us with 1 us edges carries 124 nC} -body {
-    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     set charge [measure::charge [measure::vector $plots time] [measure::vector $plots i(velec)] 0 3e-4]
     near $charge 124e-9 1e-9
 } -result 1
 
 test pulse-window {half the plateau carries 62 nC} -body {
-    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     set charge [measure::charge [measure::vector $plots time] [measure::vector $plots i(velec)] 11e-6 111e-6]
     near $charge 62e-9 1e-9
 } -result 1
 
 test pulse-edge {the rising edge alone carries 0.31 nC} -body {
-    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     set charge [measure::charge [measure::vector $plots time] [measure::vector $plots i(velec)] 10e-6 11e-6]
     near $charge 0.31e-9 1e-9
 } -result 1
 
 test pulse-average {averaged over the 300 us record the pulse is 413.3 uA} -body {
-    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     set times [measure::vector $plots time]
     set average [measure::average $times [measure::vector $plots i(velec)] 0 3e-4]
     near $average [expr {124e-9 / 3e-4}] 1e-9
 } -result 1
 
 test pulse-outside {a window beyond the record fails} -body {
-    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     measure::charge [measure::vector $plots time] [measure::vector $plots i(velec)] 0 4e-4
 } -returnCodes error -match glob -result {*outside the record*}
 
 # raw files that must fail
 test raw-truncated {a truncated raw file fails} -body {
-    measure::read_raw [file join $cases truncated.raw]
+    measure::read_raw [file join $cases truncated.raw.txt]
 } -returnCodes error -match glob -result {*truncated*}
 
 test raw-missing {a missing raw file fails} -body {
-    measure::read_raw [file join $cases no_such_file.raw]
+    measure::read_raw [file join $cases no_such_file.raw.txt]
 } -returnCodes error -match glob -result {*missing*}
 
 test raw-garbled {a garbled value fails} -body {
-    measure::read_raw [file join $cases garbled.raw]
+    measure::read_raw [file join $cases garbled.raw.txt]
 } -returnCodes error -match glob -result {*not a number*}
 
 test raw-no-vector {an absent vector fails} -body {
-    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     measure::vector $plots i(vnone)
 } -returnCodes error -match glob -result {*found in 0 plots*}
 
@@ -81,7 +81,7 @@ test worst-empty {no values fail} -body {
 
 # linearity
 test linearity-known {code 2 half an lsb high gives 0.5 lsb dnl and inl} -body {
-    set plots [measure::read_raw [file join $cases codes.raw]]
+    set plots [measure::read_raw [file join $cases codes.raw.txt]]
     lassign [measure::linearity [measure::vector $plots i(isnk)]] dnl inl
     list [near $dnl 0.5 1e-9] [near $inl 0.5 1e-9]
 } -result {1 1}
@@ -98,7 +98,7 @@ test linearity-doubled-step {a missing code gives a dnl of -1} -body {
 
 # records
 test value-at-edge {the pulse is 310 uA half way up its rising edge} -body {
-    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     near [measure::value_at [measure::vector $plots time] [measure::vector $plots i(velec)] 10.5e-6] 310e-6 1e-9
 } -result 1
 
@@ -107,7 +107,7 @@ test value-at-outside {a time beyond the record fails} -body {
 } -returnCodes error -match glob -result {*outside the record*}
 
 test intervals-pulse {the pulse is above half height from 10.5 us to 210.5 us} -body {
-    set plots [measure::read_raw [file join $cases pulse.raw]]
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     set found [measure::intervals [measure::vector $plots time] [measure::vector $plots i(velec)] 310e-6]
     lassign [lindex $found 0] start stop
     list [llength $found] [near $start 10.5e-6 1e-9] [near $stop 210.5e-6 1e-9]
