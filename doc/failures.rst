@@ -75,7 +75,7 @@ Floating common drain of an idle driver
    wake-up the source servo started from whatever state OUTD had drifted to,
    which gave 5.1 us at tt_3v3_27c and 7.7 us at ss_2v5_0c. Each array now
    holds OUTD at its own rail through a small switch while it is idle. Code 0
-   then reads below 1 nA, and wake-up is 4.3 us at worst.
+   then reads below 1 nA, and wake-up is 4.24 us at worst in the full sign-off run.
 
 Bench stimulus in power-down
    The first iq run gave 1.9 uA in power-down at tt_3v3_27c because the
@@ -89,6 +89,9 @@ Capacitor voltage at the operating point
 
 Blocks
 ------
+
+The figures in this section come from each block's own scratch decks, which
+are not kept in the repository.
 
 Readout gain at ff
    The folded-cascode gain fell to 40 dB at ff because the l = 2 um pfet

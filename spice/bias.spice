@@ -59,7 +59,7 @@ xp_cmp_hi IB_CMP_HI pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=10 ad=9 as
 xp_cmp_lo IB_CMP_LO pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=10 ad=9 as=9 pd=31.2 ps=31.2
 xp_rdo IB_RDO pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 ad=18 as=18 pd=61.2 ps=61.2
 
-* power-down
+* power-down, small switches that only hold the gate lines at a rail
 xpd_ngate ngate PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpd_ncas ncas PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpd_pgate pgate PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2

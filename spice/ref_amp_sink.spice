@@ -1,11 +1,11 @@
 .subckt ref_amp_sink INP INN OUT PD PDB IB VDD GND
 
-* bias, 2.5 uA in
+* bias, 2.5 uA in, long devices for mirror accuracy
 xbias_diode IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
 xbias_mirror pbias IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
 xbias_p pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=6 as=6 pd=21.2 ps=21.2
 
-* tail, 5 uA
+* tail, 5 uA; the reference loop then crosses at 0.3 to 0.7 MHz
 xtail tail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
 
 * input pair; offset here only moves the replica vds, so it is small
@@ -18,16 +18,16 @@ xload_p n2 n1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2
 
 * second stage, wide for gm against the gate line
 xstage2 OUT n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 ad=120 as=120 pd=401.2 ps=401.2
-* 30 uA pull-up charges the gate line and its reservoir in about 1.3 us at wake-up
+* 30 uA pull-up; at 10 uA the gate line slewed for 3.5 us at wake-up and the loop overshot
 xsource2 OUT pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 ad=72 as=72 pd=241.2 ps=241.2
 
-* miller compensation, 3 pF, because the gate-line reservoir puts the output pole near 1.8 MHz
+* miller compensation, 3 pF; 1.5 pF left 51 deg at ss
 xcomp_a OUT zero sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcomp_b OUT zero sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-* nulling resistor
+* nulling resistor, above 1/gm2 so the zero sits in the left half plane
 xrz zero n2 GND sky130_fd_pr__res_high_po w=1 l=30
 
-* power-down
+* power-down, small switches that only hold nodes at a rail
 xpd_bias IB PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpd_pbias pbias PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpd_out OUT PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2

@@ -42,7 +42,7 @@ Every figure below is on the schematic, from the run `signoff run signoff/minsti
 | residual 1 ms after the anodic phase, codes 28 and 18 | within 60 mV | -39.00 mV | ss_2v5_0c | -39.00 to -28.22 mV |
 | residual, codes 18 and 28 (project row) | within 60 mV | 26.10 mV | tt_3v3_27c | tt only |
 | wake-up to 2% of full scale | at most 5 us | 4.24 us | tt_3v3_27c | 3.83 to 4.24 us |
-| quiescent current, active | at most 250 uA | 236.1 uA | tt_3v3_27c | tt only |
+| quiescent current, active, from VDD, VDIG and the IBIAS pin | at most 250 uA | 236.1 uA | tt_3v3_27c | tt only |
 | supply current in power-down, IBIAS pin included | at most 1 uA | 0.018 uA | ff_4v6_70c | ff only |
 | phase margin, driver loops at codes 1 and 31 | at least 45 deg | 55.1 deg | ff_4v6_70c | 55.1 to 87.8 deg |
 | phase margin, readout | at least 45 deg | 88.07 deg | ff_4v6_70c | 88.07 to 88.28 deg |
