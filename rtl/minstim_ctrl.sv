@@ -49,6 +49,9 @@ module minstim_ctrl (
     logic [5:0] pulses, pulses_next;
     logic [1:0] finish, finish_next;
     logic confirm, confirm_next;
+    logic [1:0] start_sync;
+    logic start_last;
+    logic start_rise;
 
     logic awake_next, ret_vdd_next, rdo_rst_next, rdo_conn_next;
     logic cmp_strobe_next, busy_next, bal_fail_next;
@@ -59,6 +62,9 @@ module minstim_ctrl (
     logic source_only, sink_only;
 
     assign recovery = !recovered;
+
+    // START comes from another clock domain, and only its rising edge counts
+    assign start_rise = start_sync[1] && !start_last;
 
     always_comb begin
         if (cath >= anod)
@@ -87,7 +93,7 @@ module minstim_ctrl (
             SLEEP: begin
                 if (recovery) begin
                     state_next = WAKE;
-                end else if (start) begin
+                end else if (start_rise) begin
                     state_next = WAKE;
                     cath_next = code_cath;
                     anod_next = code_anod;
@@ -145,8 +151,6 @@ module minstim_ctrl (
                     if (confirm || pulses == 6'd0) begin
                         state_next = SLEEP;
                         recovered_next = 1'b1;
-                    end else if (pulses >= limit) begin
-                        state_next = FAILED;
                     end else begin
                         state_next = BALANCE;
                         finish_next = 2'd2;
@@ -165,16 +169,14 @@ module minstim_ctrl (
                 end
             end
 
-            // finish pulses run back to back, then one confirming read
+            // finish pulses run back to back, then one confirming read. The limit is checked
+            // on outside readings only, so an electrode inside the window never fails.
             BALANCE: begin
                 pulses_next = pulses + 6'd1;
                 state_next = READ_RESET;
                 if (finish == 2'd2) begin
                     finish_next = 2'd1;
-                    if (pulses_next >= limit)
-                        state_next = FAILED;
-                    else
-                        state_next = BALANCE;
+                    state_next = BALANCE;
                 end else if (finish == 2'd1) begin
                     finish_next = 2'd0;
                     confirm_next = 1'b1;
@@ -202,7 +204,7 @@ module minstim_ctrl (
         ret_vdd_next = 1'b0;
         if (state_next == CATHODIC) begin
             snk_code_next = cath_next;
-            ret_vdd_next = 1'b1;
+            ret_vdd_next = (cath_next != 5'd0);
         end else if (state_next == ANODIC) begin
             src_code_next = anod_next;
         end else if (state_next == BALANCE) begin
@@ -232,6 +234,8 @@ module minstim_ctrl (
             pulses <= 6'd0;
             finish <= 2'd0;
             confirm <= 1'b0;
+            start_sync <= 2'b00;
+            start_last <= 1'b0;
 
             awake <= 1'b0;
             snk_code <= 5'd0;
@@ -253,6 +257,8 @@ module minstim_ctrl (
             pulses <= pulses_next;
             finish <= finish_next;
             confirm <= confirm_next;
+            start_sync <= {start_sync[0], start};
+            start_last <= start_sync[1];
 
             awake <= awake_next;
             snk_code <= snk_code_next;

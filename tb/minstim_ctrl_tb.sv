@@ -6,6 +6,8 @@ module minstim_ctrl_tb;
     localparam real MILLIVOLT = 1e-3;
     localparam int PHASE_CYCLES = 20;
     localparam int RUN_LIMIT = 400;
+    // START passes two synchroniser flops and an edge flop
+    localparam int START_CYCLES = 3;
 
     logic clk = 1'b0;
     logic rstn = 1'b0;
@@ -84,12 +86,11 @@ module minstim_ctrl_tb;
             check((^{pd, snk_code, src_code, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe,
                      busy, bal_fail}) !== 1'bx, "output unknown");
             check(!(snk_code != 5'd0 && src_code != 5'd0), "sink and source both selected");
-            check(!(ret_vdd === 1'b1 && ret_gnd === 1'b1), "RET tied to both rails");
-            check(ret_vdd === 1'b1 || ret_gnd === 1'b1, "RET left floating");
             if (snk_code != 5'd0)
-                check(ret_vdd === 1'b1, $sformatf("sink code %0d with RET not tied to VDD", snk_code));
-            if (src_code != 5'd0)
-                check(ret_gnd === 1'b1, $sformatf("source code %0d with RET not grounded", src_code));
+                check(ret_vdd === 1'b1 && ret_gnd === 1'b0,
+                      $sformatf("sink code %0d with RET not tied to VDD", snk_code));
+            else
+                check(ret_gnd === 1'b1 && ret_vdd === 1'b0, "RET not grounded outside a sink pulse");
             if (snk_code != 5'd0)
                 check(snk_code == 5'd20 || snk_code == allowed_cath,
                       $sformatf("unexpected sink code %0d", snk_code));
@@ -196,6 +197,7 @@ module minstim_ctrl_tb;
                             channel.present_voltage() / MILLIVOLT, final_volts / MILLIVOLT));
     endtask
 
+    // the codes are held until BUSY rises, then cleared to show that they were latched
     task automatic pulse_start(input int cath, input int anod);
         @(negedge clk);
         code_cath = cath[4:0];
@@ -203,6 +205,8 @@ module minstim_ctrl_tb;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
+        for (int i = 0; i < START_CYCLES && busy !== 1'b1; i++)
+            @(negedge clk);
         code_cath = 5'd0;
         code_anod = 5'd0;
     endtask
@@ -327,6 +331,22 @@ module minstim_ctrl_tb;
         disturb_volts = 90.0 * MILLIVOLT;
         stimulate("confirm other side", 28, 18, 0.0, {repeated("rcL+", 4), "rcI++rcHF"}, 58.0 * MILLIVOLT, 1'b1);
 
+        // first inside reading at the pulse limit of 14, and one pulse before it
+        fresh_start();
+        stimulate("inside at the limit 28/18", 28, 18, -78.0 * MILLIVOLT,
+                  {repeated("rcL+", 14), "rcI++rcID"}, -30.0 * MILLIVOLT, 1'b0);
+        stimulate("inside before the limit 28/18", 28, 18, -70.0 * MILLIVOLT,
+                  {repeated("rcL+", 13), "rcI++rcID"}, -30.0 * MILLIVOLT, 1'b0);
+        stimulate("inside at the limit 18/28", 18, 28, 78.0 * MILLIVOLT,
+                  {repeated("rcH-", 14), "rcI--rcID"}, 30.0 * MILLIVOLT, 1'b0);
+
+        // past the limit, a confirming read outside gives up
+        balance = {phases(28, 18), repeated("rcL+", 14), "rcI++"};
+        disturb_at = balance.len();
+        disturb_volts = -40.0 * MILLIVOLT;
+        stimulate("confirm low past the limit", 28, 18, -78.0 * MILLIVOLT,
+                  {repeated("rcL+", 14), "rcI++rcLF"}, -70.0 * MILLIVOLT, 1'b1);
+
         // stuck comparator after the recovery pass
         fresh_start();
         channel.fault = channel.STUCK_HIGH;
@@ -418,6 +438,39 @@ module minstim_ctrl_tb;
         apply_reset(-100.0 * MILLIVOLT, channel.HEALTHY, 1'b1);
         recover({".ricL+", repeated("rcL+", 39), "rcLF"}, 0.0, 1'b1);
         lockout();
+
+        // START held high gives one pulse, and the next needs a new rising edge
+        fresh_start();
+        case_name = "START held";
+        channel.preset(0.0);
+        trace = "";
+        allowed_cath = 28;
+        allowed_anod = 18;
+        @(negedge clk);
+        code_cath = 5'd28;
+        code_anod = 5'd18;
+        start = 1'b1;
+        for (int i = 0; i < START_CYCLES + 1 && busy !== 1'b1; i++)
+            @(negedge clk);
+        check(busy === 1'b1, "START not accepted");
+        wait_power_down(RUN_LIMIT);
+        repeat (20) @(negedge clk);
+        balance = {phases(28, 18), repeated("rcL+", 4), "rcI++rcID"};
+        check(pd === 1'b1 && trace == balance, $sformatf("trace %s, expected %s", trace, balance));
+        start = 1'b0;
+        code_cath = 5'd0;
+        code_anod = 5'd0;
+        stimulate("codes 28/18 after a held START", 28, 18, 0.0, {repeated("rcL+", 4), "rcI++rcID"},
+                  -32.0 * MILLIVOLT, 1'b0);
+
+        // START high through reset is no rising edge
+        case_name = "START held through reset";
+        start = 1'b1;
+        apply_reset(0.0, channel.HEALTHY, 1'b0);
+        recover(".ricID", 0.0, 1'b0);
+        repeat (20) @(negedge clk);
+        check(pd === 1'b1 && trace == ".ricID", $sformatf("trace %s after reset with START high", trace));
+        start = 1'b0;
 
         // normal run after a fresh reset
         fresh_start();

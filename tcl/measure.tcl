@@ -1,7 +1,7 @@
 package provide minstim::measure 1.0
 
 namespace eval ::measure {
-    namespace export read_raw vector linearity mismatch_pct charge average worst
+    namespace export read_raw vector linearity mismatch_pct charge average value_at intervals settling
 }
 
 # ngspice ascii raw files, one or more plots
@@ -193,20 +193,6 @@ proc ::measure::charge {times currents start stop} {
 
 proc ::measure::average {times currents start stop} {
     return [expr {[charge $times $currents $start $stop] / ($stop - $start)}]
-}
-
-# the value of largest magnitude, sign kept
-proc ::measure::worst {values} {
-    if {[llength $values] == 0} {
-        error "no values to choose from"
-    }
-    set chosen [lindex $values 0]
-    foreach value $values {
-        if {abs($value) > abs($chosen)} {
-            set chosen $value
-        }
-    }
-    return $chosen
 }
 
 # linear interpolation of a record at one time

@@ -1,7 +1,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tcl measure.tcl]
 
-set plots [measure::read_raw [file join $::env(SIGNOFF_DIR) channel.raw]]
+# a raw file named on the command line replaces the bench's own, for the tests
+if {$argc > 0} {
+    set raw [lindex $argv 0]
+} else {
+    set raw [file join $::env(SIGNOFF_DIR) channel.raw]
+}
+set plots [measure::read_raw $raw]
 set times [measure::vector $plots time]
 set top [measure::vector $plots v(cap_top)]
 set return [measure::vector $plots v(ret)]
@@ -51,13 +57,21 @@ if {$anodic eq ""} {
 }
 set anodic_end [lindex $anodic 1]
 
-# finish pulses run back to back, so pulses are counted in whole clock cycles
-set balance 0
+# finish pulses run back to back, so an interval is split into clock cycles. The last
+# pulse of an interval also takes the next cycle, so the decaying current is counted.
+set cycle 10e-6
+set balance {}
 foreach side {snk src} {
     foreach interval $pulses($side) {
         lassign $interval start stop
-        if {$start > $anodic_end} {
-            incr balance [expr {max(1, round(($stop - $start) / 10e-6))}]
+        if {$start <= $anodic_end} {
+            continue
+        }
+        set count [expr {max(1, round(($stop - $start) / $cycle))}]
+        for {set index 0} {$index < $count} {incr index} {
+            set from [expr {$start + $index * $cycle}]
+            set to [expr {$index == $count - 1 ? $stop + $cycle : $from + $cycle}]
+            lappend balance [list $from [expr {abs([measure::charge $times $load $from $to])}]]
         }
     }
 }
@@ -69,6 +83,9 @@ set residual [measure::value_at $times $capacitor [expr {$anodic_end + 1e-3}]]
 
 puts "cathodic_nc = [expr {$cathodic_charge * 1e9}]"
 puts "anodic_nc = [expr {$anodic_charge * 1e9}]"
-puts "balance_pulses = $balance"
+puts "balance_pulses = [llength $balance]"
 puts "imbalance_mv = [expr {$imbalance * 1e3}]"
 puts "residual_mv = [expr {$residual * 1e3}]"
+foreach pulse [lsort -real -index 0 $balance] {
+    puts "balance_nc = [expr {[lindex $pulse 1] * 1e9}]"
+}

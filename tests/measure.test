@@ -67,18 +67,6 @@ test mismatch-sink-high {sink above source is negative} -body {
     near [measure::mismatch_pct 610e-6 630e-6] -3.225806 1e-6
 } -result 1
 
-test worst-first {the largest magnitude wins when it comes first} -body {
-    measure::worst {-3.0 1.0 2.5}
-} -result -3.0
-
-test worst-last {the largest magnitude wins when it comes last} -body {
-    measure::worst {2.5 1.0 -3.0}
-} -result -3.0
-
-test worst-empty {no values fail} -body {
-    measure::worst {}
-} -returnCodes error -match glob -result {*no values*}
-
 # linearity
 test linearity-known {code 2 half an lsb high gives 0.5 lsb dnl and inl} -body {
     set plots [measure::read_raw [file join $cases codes.raw.txt]]
@@ -96,10 +84,30 @@ test linearity-doubled-step {a missing code gives a dnl of -1} -body {
     near $dnl 1.0 1e-9
 } -result 1
 
+test linearity-low {errors that are largest below the line count by magnitude} -body {
+    lassign [measure::linearity {0 2e-5 3e-5 5.5e-5 8e-5}] dnl inl
+    list [near $dnl 0.5 1e-9] [near $inl 0.5 1e-9]
+} -result {1 1}
+
+test linearity-high {the same errors above the line give the same figures} -body {
+    lassign [measure::linearity {0 2e-5 5e-5 6.5e-5 8e-5}] dnl inl
+    list [near $dnl 0.5 1e-9] [near $inl 0.5 1e-9]
+} -result {1 1}
+
+test linearity-sink {a sweep of negative currents gives the same figures} -body {
+    lassign [measure::linearity {0 -2e-5 -3e-5 -5.5e-5 -8e-5}] dnl inl
+    list [near $dnl 0.5 1e-9] [near $inl 0.5 1e-9]
+} -result {1 1}
+
 # records
 test value-at-edge {the pulse is 310 uA half way up its rising edge} -body {
     set plots [measure::read_raw [file join $cases pulse.raw.txt]]
     near [measure::value_at [measure::vector $plots time] [measure::vector $plots i(velec)] 10.5e-6] 310e-6 1e-9
+} -result 1
+
+test value-at-quarter {the pulse is 155 uA a quarter of the way up its rising edge} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
+    near [measure::value_at [measure::vector $plots time] [measure::vector $plots i(velec)] 10.25e-6] 155e-6 1e-9
 } -result 1
 
 test value-at-outside {a time beyond the record fails} -body {
@@ -111,6 +119,13 @@ test intervals-pulse {the pulse is above half height from 10.5 us to 210.5 us} -
     set found [measure::intervals [measure::vector $plots time] [measure::vector $plots i(velec)] 310e-6]
     lassign [lindex $found 0] start stop
     list [llength $found] [near $start 10.5e-6 1e-9] [near $stop 210.5e-6 1e-9]
+} -result {1 1 1}
+
+test intervals-quarter {the pulse is above a quarter of its height from 10.25 us to 210.75 us} -body {
+    set plots [measure::read_raw [file join $cases pulse.raw.txt]]
+    set found [measure::intervals [measure::vector $plots time] [measure::vector $plots i(velec)] 155e-6]
+    lassign [lindex $found 0] start stop
+    list [llength $found] [near $start 10.25e-6 1e-9] [near $stop 210.75e-6 1e-9]
 } -result {1 1 1}
 
 test intervals-two {two pulses give two intervals, in order} -body {
@@ -150,6 +165,50 @@ test settling-overshoot {a late excursion outside the band sets the time} -body 
 test settling-empty {an empty window fails} -body {
     measure::settling {0 1 2} {0 1 1} 2 1 0.02
 } -returnCodes error -match glob -result {*empty*}
+
+# channel figures from a synthetic record of codes 18 and 28: a source pulse of the
+# balancing pass after reset, which must not count, then four sink balance pulses and a
+# back-to-back pair. Each pulse has a 1 mA peak and a 0.5 us tail after its code lines fall.
+proc channel_figures {raw} {
+    global root
+    set ::env(SIGNOFF_VDIG) 1.8
+    try {
+        set output [exec tclsh [file join $root tcl post_channel.tcl] $raw]
+    } finally {
+        unset ::env(SIGNOFF_VDIG)
+    }
+    set figures [dict create]
+    foreach line [split [string trim $output] "\n"] {
+        if {![regexp {^(\w+) = (\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "unparsed figure line '$line'"
+        }
+        dict lappend figures $name $value
+    }
+    return $figures
+}
+
+test channel-figures {charges, imbalance and residual of the synthetic record} -body {
+    set figures [channel_figures [file join $cases channel.raw.txt]]
+    set result {}
+    foreach {name expected} {cathodic_nc 71.82 anodic_nc 111.72 imbalance_mv 79.8 residual_mv 28.2} {
+        set values [dict get $figures $name]
+        lappend result [llength $values] [near [lindex $values 0] $expected 1e-9]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
+
+test channel-balance {six balance pulses, their peaks and tails counted, the pair split} -body {
+    set figures [channel_figures [file join $cases channel.raw.txt]]
+    set result [dict get $figures balance_pulses]
+    foreach value [dict get $figures balance_nc] expected {4.36 4.36 4.36 4.36 4.26 4.10} {
+        lappend result [near $value $expected 1e-9]
+    }
+    set result
+} -result {6 1 1 1 1 1 1}
+
+test channel-truncated {a truncated channel record fails} -body {
+    channel_figures [file join $cases truncated.raw.txt]
+} -returnCodes error -match glob -result {*truncated*}
 
 set failed [expr {$::tcltest::numTests(Failed) > 0}]
 puts "[expr {$::tcltest::numTests(Passed)}] passed, $::tcltest::numTests(Failed) failed"

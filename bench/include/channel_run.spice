@@ -11,10 +11,11 @@ xibias ibias vdd ibias_source
 * clock, reset and start at vdig through 1 kOhm, 5 ns edges
 vclock clock_src 0 pulse(0 {vdig} 5u 5n 5n 4.995u 10u)
 rclock clock_src clock 1k
-vreset reset_src 0 pwl(0 0 25u 0 25.005u {vdig})
+* reset is released in the middle of a low clock half, away from the rising edges at 5u + n * 10u
+vreset reset_src 0 pwl(0 0 22.5u 0 22.505u {vdig})
 rreset reset_src rstn 1k
-* start after the balancing pass that follows reset
-vstart start_src 0 pwl(0 0 202u 0 202.005u {vdig} 212u {vdig} 212.005u 0)
+* start after the balancing pass that follows reset, also in a low clock half
+vstart start_src 0 pwl(0 0 202.5u 0 202.505u {vdig} 212.5u {vdig} 212.505u 0)
 rstart start_src start 1k
 
 * codes

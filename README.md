@@ -25,6 +25,20 @@ The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 d
 
 Every 1.8 V control line enters through a kit standard cell at VDIG before its level shifter. The controller is synthesisable SystemVerilog in `rtl/`, run inside ngspice through d_cosim with Verilator.
 
+## Ports
+
+| Port | Domain | Direction | Function |
+|---|---|---|---|
+| VDD, GND | 2.5 to 4.6 V | supply | stimulator supply, ground |
+| VDIG | 1.8 V | supply | logic and level-shifter supply |
+| IBIAS | VDD | input | 10 uA bias current into the pin |
+| CLK | VDIG | input | 100 kHz clock |
+| RSTN | VDIG | input | asynchronous reset, active low |
+| START | VDIG | input | a rising edge starts one biphasic pulse and its balancing. START is synchronised to CLK and must stay high, then low, for at least one CLK cycle each. Edges while BUSY is asserted or after BAL_FAIL are ignored, and START held high gives one pulse only. |
+| CODE_CATH[4:0], CODE_ANOD[4:0] | VDIG | input | amplitudes in LSB, sampled at the CLK edge that asserts BUSY (two to three cycles after START rises) |
+| ELEC, RET | analog | inout | stimulation and return electrodes |
+| BUSY, BAL_FAIL | VDIG | output | pulse or balancing in progress, balancing gave up |
+
 ## Results
 
 The schematic is simulated with junction areas and wire-load estimates. Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). No figure here comes from a model or an extracted layout yet.
