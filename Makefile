@@ -6,16 +6,18 @@ COSIM_RTL := rtl/minstim_ctrl_cosim.sv $(RTL)
 .PHONY: all channel test measure-test logic cosim synth clean
 
 CONFIG := signoff/minstim.toml
+CONFIGS := signoff/core.toml signoff/minstim.toml
 
 all: channel
 
 # the whole channel at the typical corner
-channel: cosim
+channel: cosim layout
 	signoff sim $(CONFIG) channel --corner tt_3v3_27c
 
 # every test, then sign-off of every configuration; the pending list is printed either way
-test: cosim measure-test logic
-	signoff run $(CONFIG); status=$$?; echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+test: cosim layout measure-test logic synth
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 measure-test:
 	tclsh tests/measure.test
@@ -41,6 +43,22 @@ SYNTH_SCRIPT := read_slang $(RTL); synth -top minstim_ctrl; check -assert; \
 synth:
 	mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/yosys.log -p '$(SYNTH_SCRIPT)'
+
+# drawn leaves of the core, one Magic script each
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := servo_amp_sink servo_amp_source sink_array source_array
+
+.PHONY: layout
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+# magic stays at its prompt after a script error and exits 0, so stdin is closed and the GDS checked
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	LAYOUT_DIR=$(BUILD)/layout $(MAGIC) $< < /dev/null > $(BUILD)/layout/$*.log 2>&1; \
+		test -s $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
+	@! grep -n "must be at least" $(BUILD)/layout/$*.log || { rm -f $@; echo "$*: the kit skipped an undersized via"; exit 1; }
+	@grep area $(BUILD)/layout/$*.log
 
 clean:
 	rm -rf $(BUILD)

@@ -4,6 +4,10 @@ minstim full-scale current at 1 V driver drop
 .include $ROOT/bench/include/driver_pair.spice
 .include $ROOT/spice/sink_driver.spice
 .include $ROOT/spice/source_driver.spice
+* blocks that the drawn core's configuration does not list
+.include $ROOT/spice/bias.spice
+.include $ROOT/spice/ref_amp_sink.spice
+.include $ROOT/spice/ref_amp_source.spice
 
 vdd vdd 0 {vdd}
 
@@ -14,10 +18,8 @@ vpdb pdb_in 0 {vdd}
 rpdb pdb_in pdb 1k
 von on_in 0 {vdd}
 ron on_in on 1k
-voff off_in 0 0
-roff off_in off 1k
 
-xdrivers elec_snk elec_src on on on on on off off off off off pd pdb vdd driver_pair
+xdrivers elec_snk elec_src on on on on on pd pdb vdd driver_pair
 
 * electrodes held 1 V from the active rail
 velec_snk elec_snk 0 1.0

@@ -20,23 +20,13 @@ bbit1 d1_in 0 v = {vdd} * (floor((v(code) + 0.25) / 2) - 2 * floor((v(code) + 0.
 bbit2 d2_in 0 v = {vdd} * (floor((v(code) + 0.25) / 4) - 2 * floor((v(code) + 0.25) / 8))
 bbit3 d3_in 0 v = {vdd} * (floor((v(code) + 0.25) / 8) - 2 * floor((v(code) + 0.25) / 16))
 bbit4 d4_in 0 v = {vdd} * (floor((v(code) + 0.25) / 16) - 2 * floor((v(code) + 0.25) / 32))
-bbit0b d0b_in 0 v = {vdd} - v(d0_in)
-bbit1b d1b_in 0 v = {vdd} - v(d1_in)
-bbit2b d2b_in 0 v = {vdd} - v(d2_in)
-bbit3b d3b_in 0 v = {vdd} - v(d3_in)
-bbit4b d4b_in 0 v = {vdd} - v(d4_in)
 rd0 d0_in d0 1k
 rd1 d1_in d1 1k
 rd2 d2_in d2 1k
 rd3 d3_in d3 1k
 rd4 d4_in d4 1k
-rd0b d0b_in d0b 1k
-rd1b d1b_in d1b 1k
-rd2b d2b_in d2b 1k
-rd3b d3b_in d3b 1k
-rd4b d4b_in d4b 1k
 
-xdrivers elec_snk elec_src d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b pd pdb vdd driver_pair
+xdrivers elec_snk elec_src d0 d1 d2 d3 d4 pd pdb vdd driver_pair
 
 velec_snk elec_snk 0 1.0
 velec_src elec_src vdd -1.0

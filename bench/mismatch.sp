@@ -14,10 +14,8 @@ vpdb pdb_in 0 {vdd}
 rpdb pdb_in pdb 1k
 von on_in 0 {vdd}
 ron on_in on 1k
-voff off_in 0 0
-roff off_in off 1k
 
-xdrivers elec_snk elec_src on on on on on off off off off off pd pdb vdd driver_pair
+xdrivers elec_snk elec_src on on on on on pd pdb vdd driver_pair
 
 * electrodes held 1 V from the active rail
 velec_snk elec_snk 0 1.0

@@ -16,23 +16,13 @@ vd1 d1_in 0 {vdd}
 vd2 d2_in 0 {vdd}
 vd3 d3_in 0 {vdd}
 vd4 d4_in 0 {vdd}
-vd0b d0b_in 0 0
-vd1b d1b_in 0 0
-vd2b d2b_in 0 0
-vd3b d3b_in 0 0
-vd4b d4b_in 0 0
 rd0 d0_in d0 1k
 rd1 d1_in d1 1k
 rd2 d2_in d2 1k
 rd3 d3_in d3 1k
 rd4 d4_in d4 1k
-rd0b d0b_in d0b 1k
-rd1b d1b_in d1b 1k
-rd2b d2b_in d2b 1k
-rd3b d3b_in d3b 1k
-rd4b d4b_in d4b 1k
 
-xbias ibias repd_snk repd_src vref_snk vref_src vcm vth_hi vth_lo ib_servo_snk ib_ref_snk ib_servo_src ib_ref_src ib_rdo ib_cmp_hi ib_cmp_lo pd pdb vdd 0 bias
+xbias ibias repd_snk repd_src vref_snk vref_src vcm vth_hi vth_lo ib_servo_snk ib_ref_snk ib_servo_src ib_ref_src ib_rdo ib_cmp_hi ib_cmp_lo ib_ret pd pdb vdd 0 bias
 
 * readout in its connect phase, loaded by the window comparators
 vconn conn_in 0 {vdd}
@@ -51,15 +41,15 @@ lfeedback xreadout.feedback vro 1e12
 
 * the drivers wired from their leaves, with an injection source at each amplifier feedback input
 * loops: 1 sink servo, 2 sink reference, 3 source servo, 4 source reference
-xarray_snk elec_snk outd_snk repd_snk vg_snk vc_snk idle_snk d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdd 0 sink_array
+xarray_snk elec_snk outd_snk repd_snk vg_snk vc_snk vcu_snk idle_snk d0 d1 d2 d3 d4 vdd 0 sink_array
 vinj_servo_snk servo_in_snk outd_snk dc 0 ac 0
-xservo_snk repd_snk servo_in_snk vc_snk idle_snk pd pdb ib_servo_snk vdd 0 servo_amp_sink
+xservo_snk repd_snk servo_in_snk vc_snk vcu_snk idle_snk pd pdb ib_servo_snk vdd 0 servo_amp_sink
 vinj_ref_snk ref_in_snk repd_snk dc 0 ac 0
 xref_snk ref_in_snk vref_snk vg_snk pd pdb ib_ref_snk vdd 0 ref_amp_sink
 
-xarray_src elec_src outd_src repd_src vg_src vc_src active_src d0 d1 d2 d3 d4 d0b d1b d2b d3b d4b vdd 0 source_array
+xarray_src elec_src outd_src repd_src vg_src vc_src vcu_src active_src d0 d1 d2 d3 d4 vdd 0 source_array
 vinj_servo_src servo_in_src outd_src dc 0 ac 0
-xservo_src repd_src servo_in_src vc_src active_src pd pdb ib_servo_src vdd 0 servo_amp_source
+xservo_src repd_src servo_in_src vc_src vcu_src active_src pd pdb ib_servo_src vdd 0 servo_amp_source
 vinj_ref_src ref_in_src repd_src dc 0 ac 0
 xref_src ref_in_src vref_src vg_src pd pdb ib_ref_src vdd 0 ref_amp_source
 
@@ -84,10 +74,6 @@ foreach code 31 1
     alter vd2 dc = 0
     alter vd3 dc = 0
     alter vd4 dc = 0
-    alter vd1b dc = $&vdd_value
-    alter vd2b dc = $&vdd_value
-    alter vd3b dc = $&vdd_value
-    alter vd4b dc = $&vdd_value
   end
   foreach loop 1 2 3 4
     alter @vinj_servo_snk[acmag] = 0

@@ -1,4 +1,4 @@
-minstim wake-up from power-down to full scale, sink then source, after a supply ramp
+minstim wake-up from power-down to full scale into the electrode load, sink then source, after a supply ramp
 
 .include $ROOT/bench/include/ibias_source.spice
 .include $ROOT/spice/sink_driver.spice
@@ -14,31 +14,35 @@ vdigital vdig_src 0 pwl(0 0 10u {vdig})
 rdigital vdig_src vdig 1
 xibias ibias vdd ibias_source
 
-* power-down released at 50 us with sink code 31, again at 150 us with source code 31
-vpd pd_src 0 pwl(0 0 10u {vdig} 50u {vdig} 50.005u 0 100u 0 100.005u {vdig} 150u {vdig} 150.005u 0)
+* control lines at vdig through 1 kOhm, 5 ns edges
+* the sink gets RET at VDD and code 31 at 40 us and wakes at 50 us, all restored at 100 us
+* the source gets code 31 at 140 us with RET grounded and wakes at 150 us, all restored at 200 us
+vpd pd_src 0 pwl(0 0 10u {vdig} 50u {vdig} 50.005u 0 100u 0 100.005u {vdig} 150u {vdig} 150.005u 0 200u 0 200.005u {vdig})
 rpd pd_src pd 1k
-vsink sink_src 0 pwl(0 0 50u 0 50.005u {vdig} 100u {vdig} 100.005u 0)
+vsink sink_src 0 pwl(0 0 40u 0 40.005u {vdig} 100u {vdig} 100.005u 0)
 rsink sink_src sink 1k
-vsource source_src 0 pwl(0 0 150u 0 150.005u {vdig})
+vsource source_src 0 pwl(0 0 140u 0 140.005u {vdig} 200u {vdig} 200.005u 0)
 rsource source_src source 1k
-vtie_vdd tie_vdd_src 0 pwl(0 0 50u 0 50.005u {vdig} 100u {vdig} 100.005u 0)
-rtie_vdd tie_vdd_src tie_vdd 1k
-vtie_gnd tie_gnd_src 0 pwl(0 0 10u {vdig} 50u {vdig} 50.005u 0 100u 0 100.005u {vdig})
-rtie_gnd tie_gnd_src tie_gnd 1k
+vret_vdd ret_vdd_src 0 pwl(0 0 40u 0 40.005u {vdig} 100u {vdig} 100.005u 0)
+rret_vdd ret_vdd_src ret_vdd 1k
+vret_gnd ret_gnd_src 0 pwl(0 0 10u {vdig} 40u {vdig} 40.005u 0 100u 0 100.005u {vdig})
+rret_gnd ret_gnd_src ret_gnd 1k
 rquiet quiet 0 1k
 
-xchannel elec ret ibias pd sink sink sink sink sink source source source source source tie_vdd tie_gnd quiet quiet quiet hi lo vdig vdd 0 minstim
+xchannel elec ret ibias pd sink sink sink sink sink source source source source source ret_vdd ret_gnd quiet quiet quiet hi lo vdig vdd 0 minstim
 rhi hi 0 1meg
 rlo lo 0 1meg
 
-* electrode held 1 V from the active rail
-velec elec 0 pwl(0 0 10u 1.0 120u 1.0 120.1u {vdd - 1.0})
-rret ret 0 100k
+* electrode load, empty at the start
+vload elec elec_load 0
+rseries elec_load cap_top 2k
+cdouble cap_top ret 500n
+.ic v(cap_top)=0 v(ret)=0
 
 .control
 set filetype=ascii
-save time i(velec)
-tran 0.02u 200u 0 20n
-write wakeup.raw i(velec)
+save time i(vload) v(elec) v(ret) v(cap_top)
+tran 0.02u 210u 0 20n
+write wakeup.raw i(vload) v(elec) v(ret) v(cap_top)
 .endc
 .end

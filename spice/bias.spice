@@ -1,4 +1,4 @@
-.subckt bias IBIAS IREF_SNK IREF_SRC VREF_SNK VREF_SRC VCM VTH_HI VTH_LO IB_SERVO_SNK IB_REF_SNK IB_SERVO_SRC IB_REF_SRC IB_RDO IB_CMP_HI IB_CMP_LO PD PDB VDD GND
+.subckt bias IBIAS IREF_SNK IREF_SRC VREF_SNK VREF_SRC VCM VTH_HI VTH_LO IB_SERVO_SNK IB_REF_SNK IB_SERVO_SRC IB_REF_SRC IB_RDO IB_CMP_HI IB_CMP_LO IB_RET PD PDB VDD GND
 
 * input switch; the pin is released in power-down so the bench source draws nothing
 * wide because body effect leaves the nmos little overdrive at ss, 2.5 V
@@ -58,6 +58,7 @@ xp_ref_src IB_REF_SRC pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=10 ad=9 
 xp_cmp_hi IB_CMP_HI pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=10 ad=9 as=9 pd=31.2 ps=31.2
 xp_cmp_lo IB_CMP_LO pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=10 ad=9 as=9 pd=31.2 ps=31.2
 xp_rdo IB_RDO pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=30 l=10 ad=18 as=18 pd=61.2 ps=61.2
+xp_ret IB_RET pgate VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=15 l=10 ad=9 as=9 pd=31.2 ps=31.2
 
 * power-down, small switches that only hold the gate lines at a rail
 xpd_ngate ngate PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2

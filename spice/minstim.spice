@@ -38,9 +38,9 @@ xls_conn conn_dig conn_hv conn_hv_b VDIG VDD GND ls_up
 xls_strobe strobe_dig strobe_hv strobe_hv_b VDIG VDD GND ls_up
 
 * analog blocks
-xbias IBIAS repd_snk repd_src vref_snk vref_src vcm vth_hi vth_lo ib_servo_snk ib_ref_snk ib_servo_src ib_ref_src ib_rdo ib_cmp_hi ib_cmp_lo pd_hv pdb_hv VDD GND bias
-xcore ELEC snk0_hv snk1_hv snk2_hv snk3_hv snk4_hv snk0_hv_b snk1_hv_b snk2_hv_b snk3_hv_b snk4_hv_b src0_hv src1_hv src2_hv src3_hv src4_hv src0_hv_b src1_hv_b src2_hv_b src3_hv_b src4_hv_b repd_snk repd_src vref_snk vref_src ib_servo_snk ib_ref_snk ib_servo_src ib_ref_src pd_hv pdb_hv VDD GND core
-xreturn RET tie_vdd_hv tie_gnd_hv_b VDD GND return_switch
+xbias IBIAS repd_snk repd_src vref_snk vref_src vcm vth_hi vth_lo ib_servo_snk ib_ref_snk ib_servo_src ib_ref_src ib_rdo ib_cmp_hi ib_cmp_lo ib_ret pd_hv pdb_hv VDD GND bias
+xcore ELEC snk0_hv snk1_hv snk2_hv snk3_hv snk4_hv src0_hv src1_hv src2_hv src3_hv src4_hv repd_snk repd_src vref_snk vref_src ib_servo_snk ib_ref_snk ib_servo_src ib_ref_src pd_hv pdb_hv VDD GND core
+xreturn RET tie_vdd_hv tie_gnd_hv_b ib_ret VDD GND return_switch
 xreadout ELEC vro vcm conn_hv conn_hv_b rst_hv rst_hv_b pd_hv pdb_hv ib_rdo VDD GND readout
 xcmp_hi vro vth_hi strobe_hv hi_hv pd_hv pdb_hv ib_cmp_hi VDD GND latch_comp
 xcmp_lo vth_lo vro strobe_hv lo_hv pd_hv pdb_hv ib_cmp_lo VDD GND latch_comp

@@ -1,7 +1,10 @@
-.subckt servo_amp_source INP INN OUT RUN PD PDB IB VDD GND
+.subckt servo_amp_source INP INN OUT VCU RUN PD PDB IB VDD GND
 
 * bias, 2.5 uA in, long devices for mirror accuracy
 xbias_diode IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
+* pfet copy for the upper cascode gate driver
+xbias_mirror pbias IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
+xbias_p pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=6 as=6 pd=21.2 ps=21.2
 
 * tail, 10 uA; the current sets the load mirror pole near 6 MHz
 xtail tail IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
@@ -19,7 +22,7 @@ xstage2 OUT n2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=12 ad=96 as=96 pd=32
 * 10 uA sink
 xsink2 OUT IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
 
-* miller compensation, 7.2 pF for about 3 MHz open-loop ugb, as on the sink side
+* miller compensation, 7.2 pF for about 3 MHz open-loop ugb
 xcomp_a OUT zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp_b OUT zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcomp_c OUT zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -27,10 +30,46 @@ xcomp_d OUT zero sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * nulling resistor, above 1/gm2 so the zero sits in the left half plane
 xrz zero n2 GND sky130_fd_pr__res_high_po w=1 l=60
 
-* cascode off while the source is idle
-xhold OUT RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
+* hold mode, while the source is idle or while the replica drain is still low at wake-up: the second
+* stage is diode-connected onto a hold level and the upper cascode is off, as on the sink side
+* replica drain below about vdd - 0.8 V means the reference loop has not settled; strong pfet, weak nfet
+xready_p unready INP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xready_n unready INP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xready_inv_p ready unready VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xready_inv_n ready unready GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* start_b = nand(RUN, ready)
+xstart_pa start_b RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xstart_pb start_b ready VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xstart_na start_b RUN start_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xstart_nb start_mid ready GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xstart_inv_p start start_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xstart_inv_n start start_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* upper cascode gate driver; 10 uA each way into 0.4 pF ramps the gate at about 20 V/us, so the split
+* node discharges into the electrode at about 30 uA instead of in one step, and the gate's rise at
+* the pulse end couples no spike into the electrode
+xupper_source upper_high pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=24 as=24 pd=81.2 ps=81.2
+xupper_p VCU start upper_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 as=4.8 pd=17.2 ps=17.2
+xupper_n VCU start upper_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xupper_limit upper_mid IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+xupper_c VCU VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* loop release about 0.15 us after start, 2.5 uA into 0.45 pF down to a skewed inverter's threshold,
+* once the upper cascode gate has ramped and the deselected gates have settled
+xlate_p release_b start VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xlate_n release_b start late_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xlate_limit late_mid IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
+xlate_c release_b GND sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xlate_inv_p loop_on release_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xlate_inv_n loop_on release_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* second stage diode switch
+xhold_diode n2 loop_on OUT VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+* hold level: a fifth of the cascode's width at the same length, so with about 10 uA the held gate
+* sits 0.1 V below the cascode's operating level at code 1
+xhold_level_switch OUT loop_on hold_level VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xhold_level hold_level hold_level VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2
 
 * power-down, small switches that only hold nodes at a rail
 xpd_bias IB PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xpd_pbias pbias PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xpd_upper VCU PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpd_out OUT PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 .ends servo_amp_source

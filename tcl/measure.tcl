@@ -244,12 +244,15 @@ proc ::measure::intervals {times values threshold} {
     return $result
 }
 
-# time from start until a record stays within a band of fraction around its value at final
-proc ::measure::settling {times values start final fraction} {
+# time from start until a record stays within a band of fraction around its value at final, or
+# around target where one is given
+proc ::measure::settling {times values start final fraction {target ""}} {
     if {$start >= $final} {
         error "settling window $start to $final is empty"
     }
-    set target [value_at $times $values $final]
+    if {$target eq ""} {
+        set target [value_at $times $values $final]
+    }
     set band [expr {abs($target) * $fraction}]
     if {$band == 0} {
         error "settling to a zero final value"

@@ -3,10 +3,32 @@ source [file join $root tcl measure.tcl]
 
 set plots [measure::read_raw [file join $::env(SIGNOFF_DIR) wakeup.raw]]
 set times [measure::vector $plots time]
-set current [measure::vector $plots i(velec)]
+set load [measure::vector $plots i(vload)]
 
-# power-down is released at 50 us (sink) and 150 us (source); the final value is taken 45 us later
-foreach release {50e-6 150e-6} {
-    set wake [measure::settling $times $current $release [expr {$release + 45e-6}] 0.02]
-    puts "t_wake_us = [expr {$wake * 1e6}]"
+# sink current is negative into the load, source current positive
+set waits {}
+foreach {side release sign} {sink 50e-6 -1 source 150e-6 1} {
+    set current {}
+    foreach value $load {
+        lappend current [expr {$sign * $value}]
+    }
+
+    # the settled current is averaged from 30 us to 45 us after release
+    set settled [measure::average $times $current [expr {$release + 30e-6}] [expr {$release + 45e-6}]]
+    if {$settled < 310e-6} {
+        error "$side current settles at [expr {$settled * 1e6}] uA, under half of full scale"
+    }
+    set wait [measure::settling $times $current $release [expr {$release + 30e-6}] 0.02 $settled]
+    lappend waits $wait
+
+    set peak 0.0
+    foreach time $times value $current {
+        if {$time > $release && $time < $release + 30e-6} {
+            set peak [expr {max($peak, abs($value))}]
+        }
+    }
+    puts "wake_settled_${side}_ua = [expr {$settled * 1e6}]"
+    puts "wake_peak_${side}_ua = [expr {$peak * 1e6}]"
+    puts "t_wake_${side}_us = [expr {$wait * 1e6}]"
 }
+puts "t_wake_us = [expr {max([lindex $waits 0], [lindex $waits 1]) * 1e6}]"

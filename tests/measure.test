@@ -162,6 +162,10 @@ test settling-overshoot {a late excursion outside the band sets the time} -body 
     near [measure::settling {0 1 2 3 4 5 6} {0 1.0 1.0 1.1 1.0 1.0 1.0} 0 6 0.02] 3.8 1e-9
 } -result 1
 
+test settling-target {a given target replaces the value at the end of the window} -body {
+    near [measure::settling {0 1 2 3 4 5 6} {0 1.0 1.0 1.1 1.0 1.0 1.05} 0 6 0.02 1.05] 5.58 1e-9
+} -result 1
+
 test settling-empty {an empty window fails} -body {
     measure::settling {0 1 2} {0 1 1} 2 1 0.02
 } -returnCodes error -match glob -result {*empty*}
