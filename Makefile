@@ -3,7 +3,7 @@ COSIM := $(BUILD)/cosim
 RTL := rtl/minstim_ctrl.sv
 COSIM_RTL := rtl/minstim_ctrl_cosim.sv $(RTL)
 
-.PHONY: all channel test measure-test logic cosim synth clean
+.PHONY: all channel test measure-test logic cosim synth core-plot clean
 
 CONFIG := signoff/minstim.toml
 CONFIGS := signoff/core.toml signoff/minstim.toml
@@ -59,6 +59,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 		test -s $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
 	@! grep -n "must be at least" $(BUILD)/layout/$*.log || { rm -f $@; echo "$*: the kit skipped an undersized via"; exit 1; }
 	@grep area $(BUILD)/layout/$*.log
+
+# the picture of the drawn core in the README
+core-plot: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 clean:
 	rm -rf $(BUILD)

@@ -104,3 +104,93 @@ are named by their row, and ``make logic`` is the controller's Icarus bench.
        ``iq.pd_ua`` sums VDD, VDIG and the IBIAS pin. Wake-up then starts the
        bias from the released state.
      - ``iq_powerdown`` row at ff_4v6_70c; ``wakeup`` row
+
+Review of the first cut
+-----------------------
+
+The first cut met every schematic row. Its netlists and benches were then
+read device by device and its waveforms were read at the pulse edges, and
+cases that its benches did not run were simulated on a copy. Findings 11 to
+15 held. The fixes below are the ones built, and the figures come from the
+``pulse``, ``compliance_high`` and ``wakeup`` benches of
+``signoff/minstim.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Every pulse started with a current peak of 1.1 to 2.1 mA, set by VDD
+       over 2 kOhm rather than by the code. Bit gates switched onto the
+       gate line collapsed it, and both amplifiers then overshot. A balance
+       pulse carried 4.2 to 4.7 nC instead of 4.0 nC.
+     - high
+     - Every bit gate rests on VG while its array is idle, with
+       break-before-make pass and ground switches, so a pulse start moves no
+       charge onto the gate line. While idle the servo holds its cascode
+       gate near the code-1 level with its second stage diode-connected,
+       and an upper cascode isolates the electrode. RET ramps at about
+       20 V/us, and the loop is released 0.15 to 0.25 us after the code.
+       The peak excess fell from 1.35 to 2.1 mA to 45 to 80 uA at code 1,
+       but codes 18 and 31 still overshoot by 0.2 to 0.7 mA. The balance
+       pulse charge is met.
+     - ``peak_excess`` row at every corner (not met at codes 18 and 31,
+       listed in ``signoff/pending``), ``balance_charge`` row
+   * - 12
+     - At ff, 4.6 V, the sink cascode's impact-ionisation current reached
+       the electrode: +3.1% of full scale at 4.5 V of drop, +4.8% at code 1.
+     - high
+     - The sink cascode is split over two stacked nfets. The upper one has
+       its gate at VDD while running, and its body effect keeps either
+       device below about 3 V. The source side stays flat.
+     - ``compliance_high`` row at every corner
+   * - 13
+     - The wakeup bench held ELEC with an ideal source and released pd and
+       the code together, so output peaks of 3.9 to 5.1 mA were unseen.
+     - medium
+     - The bench drives 2 kOhm and 500 nF through the channel top, with RET
+       switched by the return switch and every control line through the
+       kit cells and level shifters. The settled current is averaged 30 to
+       45 us after release, and the peak is printed.
+     - ``wakeup`` row at every corner
+   * - 14
+     - BAL_FAIL could be raised with the electrode inside the window when
+       the first inside reading came at the pulse limit. RET outside sink
+       pulses was never checked. START held high gave a second pulse. The
+       channel benches released RSTN on a clock edge.
+     - medium
+     - The limit is checked only before a pulse that follows an outside
+       reading. RET is checked in every cycle. START is synchronised and
+       acts on its rising edge. RSTN and START move to the middle of a low
+       clock half.
+     - limit, held-START and RET cases in ``make logic``; ``channel`` run
+   * - 15
+     - The measurement tests passed with ``abs`` removed from the DNL or
+       INL maximum and with mirrored interpolation, and no figure script
+       was tested.
+     - medium
+     - Negative-error and mirrored linearity sweeps, quarter-edge and
+       quarter-height interpolation, and a run of the channel figure script
+       on a synthetic record with known charges.
+     - ``make measure-test``
+   * - 16
+     - The readout was judged only through the stability and channel rows,
+       because its own deck did not run under the sign-off settings.
+     - medium
+     - A readout deck with the control lines through level shifters, a
+       2 kOhm source and both comparators as load, measured at the strobe.
+     - ``readout_gain``, ``readout_settling`` and ``readout_pm`` rows at
+       every corner
+   * - 17
+     - The schematics of the drawn leaves kept their wire-load estimate on
+       the common drain, which signoff refuses in LVS as an ideal element.
+     - high
+     - The estimate left the schematics of the drawn leaves, and the
+       extracted netlists carry the drawn wiring (0.7 pF on the source
+       array's common drain, more than twice the estimate).
+     - ``lvs`` and ``pex`` of ``signoff/core.toml``

@@ -67,7 +67,8 @@ Gate-line charge sharing
    9.9 us at tt_3v3_27c). The final cut has a 30 uA output stage in both
    reference amplifiers and a 3.7 pF reservoir. A 10 us pulse then carries
    4.25 nC at tt_3v3_27c. The remaining 6% is servo recovery from the idle
-   clamp at the start of each pulse, 0.2% of a 200 us phase.
+   clamp at the start of each pulse, 0.2% of a 200 us phase. Both causes were
+   removed later, in the pulse-edge work below.
 
 Floating common drain of an idle driver
    With every bit off, OUTD had no dc path. The linearity sweep found a
@@ -86,6 +87,112 @@ Capacitor voltage at the operating point
    The first whole-channel runs started with 53 mV and then -49 mV on the
    electrode capacitor, set by leakage at the operating point while the bridges
    read zero and RET floated. The benches now start both plates at 0 V.
+
+Pulse edges
+-----------
+
+The figures in this section come from scratch copies of the ``pulse`` deck at
+tt_3v3_27c with the inner nodes saved, unless a corner is named.
+
+Gate line collapse at every pulse start
+   With every bit gate at its off rail while idle, switching about 6 pF of
+   gates onto the 3.7 pF gate line dropped it from 1.42 V to 0.2 V at code 31.
+   The bit switches also overlapped for about 15 ns, because the shifters fall
+   slower than they rise, and shorted the gate line to ground. Every bit gate
+   now rests on VG while its array is idle, and each bit has break-before-make
+   pass and ground switches. The gate line then moved by less than 30 mV at a
+   pulse start.
+
+Selected gate glitched by the slow complement
+   The first sequencing logic took its select term from the complement lines.
+   Their slow fall let a selected gate drop for a few nanoseconds at code 31,
+   which pushed the source gate line from 1.59 V to 2.4 V. Select and deselect
+   now come from the rising bit line alone, and the complement lines left the
+   arrays.
+
+Servo windup from the idle clamp
+   The servo held its cascode gate at the rail while idle, so its first stage
+   saturated and n2 ran to ground. At release the cascode gate overshot by
+   0.8 V, the common drain rose to 0.56 V, and code 1 peaked at 100 uA. A
+   follower hold from ground was tried next, but with the output at the rail
+   the second stage sat in triode and the release took 1.2 us. The hold
+   mode now diode-connects the second stage onto a wide hold diode, which
+   keeps n2 at its operating level and the cascode gate near the code-1 level.
+
+Split node charge at release
+   With the upper cascode off while idle, the split node parked at a rail and
+   dumped about 4 pC into the electrode when the upper cascode turned on, a
+   spike of 0.3 to 1.2 mA for a few nanoseconds. The upper cascode gate now
+   ramps at about 20 V/us both ways, from a 10 uA mirror into 0.4 pF.
+
+RET step through the pin capacitance
+   RET switched in a few nanoseconds, and the electrode pin capacitance of
+   about 1.3 pF then charged through the 2 kOhm tissue resistance: 1.35 mA
+   for about 3 ns at every sink pulse start, whatever the code. The return
+   pfet now turns on through a 10 uA mirror into a 0.5 pF Miller capacitor.
+   A first version with resistor-limited turn-on and no turn-off limit kicked
+   RET by -0.4 V and +0.4 V at the changeovers, and the turn-off kick gave a
+   spike of 150 uA at the end of a code-1 sink pulse. Both switches now also
+   turn off through 270 kOhm.
+
+Loop released before RET had risen
+   With RET ramping, a servo released at the code edge found no headroom on
+   the electrode, drove its cascode gate on to 1.5 V and overshot once RET
+   arrived. The loop is now released 0.25 us (sink) and 0.15 us (source)
+   after the code, timed by 2.5 uA into a small capacitor.
+
+Port and inner net shorted by case
+   The source servo's hold logic named an inner net ``run`` beside the port
+   ``RUN``. SPICE nodes are not case sensitive, so the logic drove the port,
+   which settled at 1.03 V, and the source never started. The inner nets are
+   now ``start`` and ``loop_on``.
+
+Overshoot at codes 18 and 31
+   The servo slews from its hold level with its first stage saturated by the
+   100 mV between the held common drain and the replica drain, and the cascode
+   gate passes its target by 70 to 110 mV before the loop responds. At code 31
+   that is 0.2 to 0.3 mA. Doubling the Miller capacitance to 14.4 pF halved the
+   overshoot (215 and 332 uA at code 31), but it slowed wake-up to 5.17 us at
+   tt_3v3_27c, over the 5 us limit, so it was reverted. The row stays open in
+   ``signoff/pending``.
+
+Layout
+------
+
+Wire-load capacitor in LVS
+   signoff refuses LVS while a drawn leaf's schematic holds a plain capacitor,
+   which it reads as an ideal element. The common-drain estimate left the
+   schematics of the drawn leaves.
+
+Undersized via skipped in silence
+   The kit's via procedures skip a via whose box rounds below the minimum
+   size and only print "must be at least" to the log. The upper cascode's
+   ring vias were lost that way when their centres fell off the 5 nm grid,
+   and LVS showed the well as a separate net. Via rows are now rounded to the
+   10 nm grid, and the layout build fails on that message.
+
+Integer division in geometry
+   Tcl ``expr {$w / 2}`` divides integers, so a w = 1 switch got its gate via
+   off its contact and a width table drew the VDD track with zero height.
+   Lengths go through ``double()`` before any geometry.
+
+Guard-ring vias at the corners
+   Ring vias on all four sides collided at the corners in both DRC decks. They
+   stop 0.6 um short of each corner, and ring connections land mid-side.
+
+Latch-up reach
+   Magic's LU.3 rule wants p diffusion within 15 um of an n tap. The input
+   pairs are drawn in rows of 25 um fingers, each with its own ring.
+
+Wells of different nets
+   Two pfet rings side by side broke the well spacing rules. Wells of the
+   same net overlap, and wells of different nets (OUTD and split in the
+   source array) stay 2 um apart.
+
+MIM capacitor spacing
+   A strap that ended 0.395 um short of a MIM top plate broke the wide metal4
+   spacing, and separate capacitors placed 1 um apart broke capm.11. Straps
+   land on the plate spine's end, and capacitors sit 1.5 um apart.
 
 Blocks
 ------
@@ -137,3 +244,10 @@ Reset state under Verilator
 Library name from vlnggen
    With .sv sources vlnggen writes a hidden ``.so``, because it names the
    library after a ``.v`` argument. The Makefile renames it.
+
+Pulse limit on an inside reading
+   BAL_FAIL could be raised with the electrode already inside the window,
+   because the limit was also checked on inside readings and on the first
+   finish pulse. A first inside reading at the limit, or one pulse before it,
+   locked START out with about -38 mV on the capacitor. The limit is now
+   checked only before a pulse that follows an outside reading.

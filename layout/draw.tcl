@@ -160,66 +160,14 @@ proc reach {channel net x} {
     lappend reaches($channel,$net) $x
 }
 
-# left-edge track assignment; first and last are held at the ends
-proc assign {channel first last} {
-    global terminals reaches spans
-    set xs [dict create]
-    foreach t $terminals($channel) {
-        lassign $t net x
-        dict lappend xs $net $x
-    }
-    foreach key [array names reaches $channel,*] {
-        set net [lindex [split $key ,] 1]
-        if {[dict exists $xs $net]} {
-            dict lappend xs $net {*}$reaches($key) {*}$reaches($key)
-        }
-    }
-    set intervals {}
-    dict for {net list} $xs {
-        if {[llength $list] < 2} {
-            continue
-        }
-        set spans($channel,$net) [list [tcl::mathfunc::min {*}$list] [tcl::mathfunc::max {*}$list]]
-        if {$net ni $first && $net ni $last} {
-            lappend intervals [list $net {*}$spans($channel,$net)]
-        }
-    }
-    set tracks {}
-    foreach net $first {
-        lappend tracks [list $net]
-    }
-    set free {}
-    foreach item [lsort -real -index 1 $intervals] {
-        lassign $item net left right
-        set placed 0
-        for {set i 0} {$i < [llength $free]} {incr i} {
-            lassign [lindex $free $i] ends nets
-            if {$ends + 1.5 < $left} {
-                lset free $i [list $right [concat $nets $net]]
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} {
-            lappend free [list $right [list $net]]
-        }
-    }
-    foreach slot $free {
-        lappend tracks [lindex $slot 1]
-    }
-    foreach net $last {
-        lappend tracks [list $net]
-    }
-    return $tracks
-}
-
-# tracks from y0, step apart (a negative step goes down); wide nets get their own widths and,
-# past 3 um, the wider spacing
-proc lay_tracks {channel tracks y0 step widths} {
-    global spans track
+# track heights from y0, step apart (a negative step goes down), for a list of tracks that each
+# list their nets; wide nets get their own widths and, past 3 um, the wider spacing. Returns the
+# height of the last track.
+proc track_heights {channel tracks y0 step widths} {
+    global track track_width
     set y $y0
     set sign [expr {$step < 0 ? -1 : 1}]
-    set previous 0.4
+    set previous ""
     foreach slot $tracks {
         set width 0.4
         foreach net $slot {
@@ -227,18 +175,45 @@ proc lay_tracks {channel tracks y0 step widths} {
                 set width [expr {double([dict get $widths $net])}]
             }
         }
-        if {[info exists track($channel,[lindex $tracks 0 0])]} {
+        if {$previous ne ""} {
             set wide [expr {max($previous, $width) > 3 ? 0.1 : 0}]
             set y [expr {$y + $sign * (abs($step) - 0.4 + $wide + ($previous + $width) / 2)}]
         }
         foreach net $slot {
+            if {[info exists track($channel,$net)]} {
+                error "channel $channel: $net is listed on two tracks"
+            }
             set track($channel,$net) $y
-            lassign $spans($channel,$net) left right
-            rect metal3 [expr {$left - 0.35}] [expr {$y - $width / 2}] [expr {$right + 0.35}] [expr {$y + $width / 2}]
+            set track_width($channel,$net) $width
         }
         set previous $width
     }
     return $y
+}
+
+# third metal of every track, from the net's first terminal or reach to its last
+proc lay_tracks {channel} {
+    global terminals reaches track track_width
+    foreach key [array names track $channel,*] {
+        set net [lindex [split $key ,] 1]
+        set xs {}
+        foreach t $terminals($channel) {
+            lassign $t name x
+            if {$name eq $net} {
+                lappend xs $x
+            }
+        }
+        if {[llength $xs] && [info exists reaches($key)]} {
+            lappend xs {*}$reaches($key)
+        }
+        if {[llength $xs] < 2} {
+            error "channel $channel: the track of $net joins nothing"
+        }
+        set y $track($key)
+        set width $track_width($key)
+        rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.35}] [expr {$y - $width / 2}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.35}] [expr {$y + $width / 2}]
+    }
 }
 
 # nets with a single terminal, such as the node inside a series stack, get no track
@@ -258,9 +233,8 @@ proc stubs {channel} {
 
 # kit transistor from its left ring at x0, the ring's channel side on edge (side 1 puts the
 # channel above, -1 below). Every strip and gate named in strips and gates ("-" for none) and
-# the ring on the body's net become terminals. Nothing is drawn unless draw is set, so that a
-# first pass can count the tracks.
-proc device_group {channel name type w l strips gates x0 edge side draw} {
+# the ring on the body's net become terminals.
+proc device_group {channel name type w l strips gates x0 edge side} {
     set nf [llength $gates]
     set w [expr {double($w)}]
     set l [expr {double($l)}]
@@ -270,9 +244,7 @@ proc device_group {channel name type w l strips gates x0 edge side draw} {
     set pad [expr {$w / 2 + ($type eq "nfet" ? 0.275 : 0.32)}]
     set x [expr {$x0 + $ringx}]
     set y [expr {$edge - $side * $ringy}]
-    if {$draw} {
-        mos $name $type $x $y $w $l $nf
-    }
+    mos $name $type $x $y $w $l $nf
     set k 0
     foreach net $strips {
         if {$net ne "-"} {
@@ -292,7 +264,7 @@ proc device_group {channel name type w l strips gates x0 edge side draw} {
 }
 
 # second-metal column from y to the net's track, for a net that enters the channel from
-# outside. The track must reach x, so call reach before assign.
+# outside. The track must reach x, so call reach before lay_tracks.
 proc column {channel net x y {width 0.3}} {
     global track columns
     set ty $track($channel,$net)
@@ -325,40 +297,5 @@ proc check_stubs {channel} {
                 error [format "channel %s: stubs of %s and %s meet at x %.3f" $channel $net_a $net_b $x_a]
             }
         }
-    }
-}
-
-# true when the track of net a surely lies under that of b, given the first and last lists
-# passed to assign
-proc below {a b first last} {
-    set fa [lsearch -exact $first $a]
-    set fb [lsearch -exact $first $b]
-    set la [lsearch -exact $last $a]
-    set lb [lsearch -exact $last $b]
-    return [expr {($fa >= 0 && ($fb < 0 || $fa < $fb)) || ($lb >= 0 && ($la < 0 || $la < $lb))}]
-}
-
-# first left ring position from x0 on, in steps of 0.05 um, where no stub of a group below
-# the channel can meet a stub from above it (taken lists those terminals as net and x)
-proc clear_x {taken first last name type w l strips gates x0 edge side} {
-    global terminals
-    set x $x0
-    while {1} {
-        set terminals(probe) {}
-        device_group probe $name $type $w $l $strips $gates $x $edge $side 0
-        set clear 1
-        foreach terminal $terminals(probe) {
-            lassign $terminal net position
-            foreach other $taken {
-                lassign $other far column
-                if {$net ne $far && abs($position - $column) < 0.4 && ![below $net $far $first $last]} {
-                    set clear 0
-                }
-            }
-        }
-        if {$clear} {
-            return $x
-        }
-        set x [expr {$x + 0.05}]
     }
 }

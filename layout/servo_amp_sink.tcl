@@ -197,55 +197,63 @@ via $loop_x 19.5 2 3
 # it. The two capacitors sit beside the nulling resistor, and their plates reach the tracks on
 # fourth metal across the lower row.
 set lower_edge 113.2
-set first {IB GND}
-set last {VDD}
 set track_pitch 0.75
 
-proc hold_rows {draw lower upper} {
-    global first last terminals
-    set x 180.8
-    foreach {name w l strips gates} {
-        late_inv_p   1   4    {loop_off VDD}       {release}
-        late_p       2   0.5  {release late_mid}   {start_b}
-        upper_p      4   0.5  {VCU upper_mid}      {start_b}
-        limit        10  10   {late_mid - - - upper_mid -} {pbias - - - -}
-    } {
-        set x [expr {[device_group hold $name pfet $w $l $strips $gates $x $upper -1 $draw] + 0.8}]
-    }
-    set right $x
-    set taken {}
-    foreach terminal $terminals(hold) {
-        lappend taken [lrange $terminal 0 1]
-    }
-    set x 181.4
-    set previous nfet
-    foreach {name type w l strips gates} {
-        upper_sink   nfet 10  10   {- upper_low -}     {IB -}
-        upper_n      nfet 4   0.5  {VCU upper_low}     {start_b}
-        pd_upper     nfet 1   0.5  {VCU GND}           {PD}
-        late_n       nfet 2   0.5  {release GND}       {start_b}
-        late_inv_n   nfet 4   0.5  {loop_off GND}      {release}
-        start_inv_n  nfet 1   0.5  {start_b GND}       {start}
-        start_n      nfet 1   0.5  {GND start GND}     {HOLD ready_b}
-        ready_inv_n  nfet 1   0.5  {ready_b GND}       {ready}
-        ready_n      nfet 4   0.5  {ready GND}         {INP}
-        ready_p      pfet 1   4    {ready VDD}         {INP}
-        ready_inv_p  pfet 2   0.5  {ready_b VDD}       {ready}
-        start_p      pfet 4   0.5  {VDD - start}       {HOLD ready_b}
-        start_inv_p  pfet 2   0.5  {start_b VDD}       {start}
-    } {
-        set x [expr {$x + ($type eq $previous ? 0.8 : 2.5)}]
-        set x [clear_x $taken $first $last $name $type $w $l $strips $gates $x $lower 1]
-        set x [device_group hold $name $type $w $l $strips $gates $x $lower 1 $draw]
-        set previous $type
-    }
-    return [expr {max($right, $x)}]
+# channel tracks, lowest first
+set hold_tracks {
+    IB
+    GND
+    {pbias start}
+    INP
+    {PD HOLD}
+    loop_off
+    release
+    start_b
+    {late_mid ready_b}
+    VCU
+    upper_mid
+    {upper_low ready}
+    VDD
 }
+set first_track [expr {$lower_edge + 1.1}]
+set upper_edge [expr {$first_track + ([llength $hold_tracks] - 1) * $track_pitch + 1.1}]
+track_heights hold $hold_tracks $first_track $track_pitch {}
 
-# a first pass places the rows along x, then the capacitors follow, tops just under the
-# lower row, and outside nets enter at the channel's ends
-set terminals(hold) {}
-set right_x [hold_rows 0 $lower_edge 0]
+# pmos row over the channel
+set x 180.8
+foreach {name w l strips gates} {
+    late_inv_p   1   4    {loop_off VDD}       {release}
+    late_p       2   0.5  {release late_mid}   {start_b}
+    upper_p      4   0.5  {VCU upper_mid}      {start_b}
+    limit        10  10   {late_mid - - - upper_mid -} {pbias - - - -}
+} {
+    set x [expr {[device_group hold $name pfet $w $l $strips $gates $x $upper_edge -1] + 0.8}]
+}
+set right_x $x
+
+# lower row, each device from its left ring at x, where none of its stubs meets one from the
+# pmos row
+foreach {name type w l x strips gates} {
+    upper_sink   nfet 10  10   182.2   {- upper_low -}     {IB -}
+    upper_n      nfet 4   0.5  204.92  {VCU upper_low}     {start_b}
+    pd_upper     nfet 1   0.5  207.85  {VCU GND}           {PD}
+    late_n       nfet 2   0.5  210.78  {release GND}       {start_b}
+    late_inv_n   nfet 4   0.5  213.71  {loop_off GND}      {release}
+    start_inv_n  nfet 1   0.5  216.64  {start_b GND}       {start}
+    start_n      nfet 1   0.5  219.57  {GND start GND}     {HOLD ready_b}
+    ready_inv_n  nfet 1   0.5  223.29  {ready_b GND}       {ready}
+    ready_n      nfet 4   0.5  226.22  {ready GND}         {INP}
+    ready_p      pfet 1   4    230.85  {ready VDD}         {INP}
+    ready_inv_p  pfet 2   0.5  237.28  {ready_b VDD}       {ready}
+    start_p      pfet 4   0.5  240.21  {VDD - start}       {HOLD ready_b}
+    start_inv_p  pfet 2   0.5  243.93  {start_b VDD}       {start}
+} {
+    set right [device_group hold $name $type $w $l $strips $gates $x $lower_edge 1]
+}
+set right_x [expr {max($right_x, $right)}]
+
+# the capacitors follow, tops just under the lower row, and outside nets enter at the
+# channel's ends
 set x 209.6
 set capacitors {}
 foreach {name w net} {upper_c 14 VCU late_c 19 release} {
@@ -261,13 +269,7 @@ foreach {net x} [list IB 155.71 pbias 176.29 VDD 177.2 GND 178 INP 178.8 PD 179.
         loop_off $right_x HOLD [expr {$right_x - 1}] VCU [expr {$right_x - 1}]] {
     reach hold $net $x
 }
-set tracks [assign hold $first $last]
-set first_track [expr {$lower_edge + 1.1}]
-set upper_edge [expr {$first_track + ([llength $tracks] - 1) * $track_pitch + 1.1}]
-set terminals(hold) {}
-hold_rows 1 $lower_edge $upper_edge
-set tracks [assign hold $first $last]
-lay_tracks hold $tracks $first_track $track_pitch {}
+lay_tracks hold
 stubs hold
 
 # straps inside the long devices, so that each of their nets needs one terminal

@@ -170,62 +170,74 @@ rect metal2 [expr {$loop_x - 0.07}] [py hold 1] [expr {$loop_x + 0.07}] $loop_y
 # row over it. The two capacitors sit over the short end of the pmos row, and their plates
 # reach the tracks on fourth metal.
 set lower_edge 22.5
-set first {GND IB upper_mid late_mid pbias}
-set last {upper_high VDD}
 set track_pitch 0.75
 
-proc hold_rows {draw lower upper} {
-    global first last row_top terminals
-    set x 211.4
-    set row_top {}
-    foreach {name w l strips gates} {
-        pd_out       4   0.5  {- VDD}                {PDB}
-        upper_source 20  10   {VDD upper_high VDD}   {pbias -}
-        bias_p       10  10   {pbias VDD}            {-}
-        pd_pbias     1   0.5  {pbias VDD}            {PDB}
-        upper_p      8   0.5  {upper_high VCU}       {start}
-        pd_upper     1   0.5  {VCU VDD}              {PDB}
-        late_p       2   0.5  {release_b VDD}        {start}
-        late_inv_p   4   0.5  {loop_on VDD}          {release_b}
-        start_inv_p  2   0.5  {start VDD}            {start_b}
-        start_p      2   0.5  {VDD start_b VDD}      {RUN ready}
-        ready_inv_p  2   0.5  {ready VDD}            {unready}
-        ready_p      8   0.5  {unready VDD}          {INP}
-    } {
-        set right [device_group hold $name pfet $w $l $strips $gates $x $upper -1 $draw]
-        lappend row_top [list $name [expr {$x - 0.5}] [expr {$right + 0.5}] [expr {$w + 2.5}]]
-        set x [expr {$right + 0.8}]
-    }
-    set right $x
-    set taken {}
-    foreach terminal $terminals(hold) {
-        lappend taken [lrange $terminal 0 1]
-    }
-    set x 211.4
-    set previous nfet
-    foreach {name type w l strips gates} {
-        upper_n      nfet 4   0.5  {VCU upper_mid}        {start}
-        late_n       nfet 2   0.5  {release_b late_mid}   {start}
-        late_inv_n   nfet 1   4    {loop_on GND}          {release_b}
-        start_inv_n  nfet 1   0.5  {start GND}            {start_b}
-        start_n      nfet 2   0.5  {start_b - GND}        {RUN ready}
-        ready_inv_n  nfet 1   0.5  {ready GND}            {unready}
-        ready_n      nfet 1   4    {unready GND}          {INP}
-        upper_limit  nfet 20  10   {GND upper_mid}        {IB}
-        bias_limits  nfet 5   10   {pbias GND late_mid}   {IB -}
-    } {
-        set x [expr {$x + ($type eq $previous ? 0.8 : 2.5)}]
-        set x [clear_x $taken $first $last $name $type $w $l $strips $gates $x $lower 1]
-        set x [device_group hold $name $type $w $l $strips $gates $x $lower 1 $draw]
-        set previous $type
-    }
-    return [expr {max($right, $x)}]
+# channel tracks, lowest first
+set hold_tracks {
+    GND
+    IB
+    upper_mid
+    late_mid
+    pbias
+    INP
+    PDB
+    VCU
+    start
+    release_b
+    loop_on
+    start_b
+    RUN
+    ready
+    unready
+    upper_high
+    VDD
 }
+set first_track [expr {$lower_edge + 1.1}]
+set upper_edge [expr {$first_track + ([llength $hold_tracks] - 1) * $track_pitch + 1.1}]
+track_heights hold $hold_tracks $first_track $track_pitch {}
 
-# a first pass places the rows along x. The capacitors follow over the short pmos devices
-# after upper_source, and outside nets enter at the channel's ends.
-set terminals(hold) {}
-set right_x [hold_rows 0 $lower_edge 0]
+# pmos row over the channel
+set x 211.4
+set row_top {}
+foreach {name w l strips gates} {
+    pd_out       4   0.5  {- VDD}                {PDB}
+    upper_source 20  10   {VDD upper_high VDD}   {pbias -}
+    bias_p       10  10   {pbias VDD}            {-}
+    pd_pbias     1   0.5  {pbias VDD}            {PDB}
+    upper_p      8   0.5  {upper_high VCU}       {start}
+    pd_upper     1   0.5  {VCU VDD}              {PDB}
+    late_p       2   0.5  {release_b VDD}        {start}
+    late_inv_p   4   0.5  {loop_on VDD}          {release_b}
+    start_inv_p  2   0.5  {start VDD}            {start_b}
+    start_p      2   0.5  {VDD start_b VDD}      {RUN ready}
+    ready_inv_p  2   0.5  {ready VDD}            {unready}
+    ready_p      8   0.5  {unready VDD}          {INP}
+} {
+    set right [device_group hold $name pfet $w $l $strips $gates $x $upper_edge -1]
+    lappend row_top [list $name [expr {$x - 0.5}] [expr {$right + 0.5}] [expr {$w + 2.5}]]
+    set x [expr {$right + 0.8}]
+}
+set right_x $x
+
+# lower row, each device from its left ring at x, where none of its stubs meets one from the
+# pmos row
+foreach {name type w l x strips gates} {
+    upper_n      nfet 4   0.5  212.2   {VCU upper_mid}        {start}
+    late_n       nfet 2   0.5  215.13  {release_b late_mid}   {start}
+    late_inv_n   nfet 1   4    218.06  {loop_on GND}          {release_b}
+    start_inv_n  nfet 1   0.5  224.49  {start GND}            {start_b}
+    start_n      nfet 2   0.5  227.42  {start_b - GND}        {RUN ready}
+    ready_inv_n  nfet 1   0.5  231.14  {ready GND}            {unready}
+    ready_n      nfet 1   4    234.07  {unready GND}          {INP}
+    upper_limit  nfet 20  10   240.5   {GND upper_mid}        {IB}
+    bias_limits  nfet 5   10   252.93  {pbias GND late_mid}   {IB -}
+} {
+    set right [device_group hold $name $type $w $l $strips $gates $x $lower_edge 1]
+}
+set right_x [expr {max($right_x, $right)}]
+
+# the capacitors follow over the short pmos devices after upper_source, and outside nets enter
+# at the channel's ends
 set x [lindex [lsearch -inline -index 0 $row_top upper_source] 2]
 set placed {}
 foreach {name w top_net bottom_net} {upper_c 14 VCU VDD late_c 15 release_b GND} {
@@ -248,13 +260,7 @@ foreach {net x} [list INP 209 VDD 209.4 GND 209.8 IB 210.6 loop_on $right_x \
         RUN [expr {$right_x - 1}] PDB [expr {$right_x - 1}] VCU [expr {$right_x - 1}]] {
     reach hold $net $x
 }
-set tracks [assign hold $first $last]
-set first_track [expr {$lower_edge + 1.1}]
-set upper_edge [expr {$first_track + ([llength $tracks] - 1) * $track_pitch + 1.1}]
-set terminals(hold) {}
-hold_rows 1 $lower_edge $upper_edge
-set tracks [assign hold $first $last]
-lay_tracks hold $tracks $first_track $track_pitch {}
+lay_tracks hold
 stubs hold
 
 # gates joined on the channel side, bias_p as a diode

@@ -41,7 +41,7 @@ set gnd_track_y 68.8
 set track_pitch 0.75
 
 # logic group: kit transistor whose ring's channel side sits on row_y, terminals recorded
-proc group {name type w strips gates x0 row_y side draw} {
+proc group {name type w strips gates x0 row_y side} {
     set nf [llength $gates]
     set pitch 0.79
     set ringx [expr {($nf * $pitch + 0.29) / 2 + 0.525}]
@@ -49,9 +49,7 @@ proc group {name type w strips gates x0 row_y side draw} {
     set pad [expr {$w / 2.0 + ($type eq "nfet" ? 0.275 : 0.32)}]
     set x [expr {$x0 + $ringx}]
     set y [expr {$row_y - $side * $ringy}]
-    if {$draw} {
-        mos $name $type $x $y $w 0.5 $nf
-    }
+    mos $name $type $x $y $w 0.5 $nf
     set k 0
     foreach net $strips {
         terminal logic $net [expr {$x + ($k - $nf / 2.0) * $pitch}] $y
@@ -66,7 +64,7 @@ proc group {name type w strips gates x0 row_y side draw} {
     return [expr {$x + $ringx}]
 }
 
-proc logic_row {row_y draw} {
+proc logic_row {row_y} {
     global bit_groups idle_groups
     set rows {}
     foreach {name type w strips gates} $idle_groups {
@@ -89,7 +87,7 @@ proc logic_row {row_y draw} {
     foreach row $rows {
         lassign $row name type w strips gates
         set gap [expr {$last eq "" ? 0.8 : ($last eq $type ? 0.8 : 2.5)}]
-        set edge [group $name $type $w $strips $gates [expr {$edge + $gap}] $row_y -1 $draw]
+        set edge [group $name $type $w $strips $gates [expr {$edge + $gap}] $row_y -1]
         set last $type
     }
 }
@@ -139,13 +137,18 @@ foreach units [lreverse $unit_rows] r {2 1 0} {
 }
 array_row dummy_top [expr {4 * $row_pitch}] $dummy_units
 
-# gate tracks above each unit row, joined at the bus columns
+# gate tracks above each unit row, lowest first, joined at the bus columns
+set row_tracks {
+    row0 {g4 g3 g2 g1}
+    row1 {g4 g3 g2 g0 VG}
+    row2 {g4 g3 g2 g1}
+}
 foreach name $row_names {
     foreach {net x} $bus_x {
         reach $name $net $x
     }
-    set tracks [assign $name {} {}]
-    lay_tracks $name $tracks [expr {[ringy $name 1] + 1.1}] $track_pitch {}
+    track_heights $name [dict get $row_tracks $name] [expr {[ringy $name 1] + 1.1}] $track_pitch {}
+    lay_tracks $name
     stubs $name
 }
 
@@ -256,8 +259,33 @@ identify reservoir
 set cap_vg_x [expr {$cap_x - 0.73}]
 rect metal3 [expr {$cap_x - 15.9}] [expr {$cap_y + 30.9}] [expr {$cap_x - 4}] $gnd_track_y
 
-# logic: plan the channel on x alone, then draw the row above its tracks
-logic_row 0 0
+# logic channel, top track first, and the logic row above it. Nets that share a track keep
+# 1.5 um apart along it.
+set logic_tracks {
+    VDD
+    IDLE
+    {D0 select1 pass_late2 select3 pass_late4}
+    {D1 pass_b2 deselect3 pass_b4}
+    {D2 ground3 deselect4}
+    {D3 pass4}
+    D4
+    VG
+    g4
+    {g3 ground4}
+    {g2 pass3 select4}
+    {g1 deselect2 pass_late3}
+    {g0 deselect1 pass2 pass_b3}
+    {OUTD pass_late0 ground1 ground2}
+    {pass_b0 pass1 select2}
+    {deselect0 pass_late1}
+    {pass0 pass_b1}
+    ground0
+    select0
+    GND
+}
+set top [track_heights logic [lreverse $logic_tracks] $gnd_track_y $track_pitch {GND 6 VDD 1}]
+set logic_y [expr {$top + 1.2}]
+logic_row $logic_y
 foreach {net x} $bus_x {
     reach logic $net $x
 }
@@ -269,11 +297,7 @@ foreach x $ground_trunks {
 }
 reach logic GND [expr {$cap_x - 10}]
 reach logic VG $cap_vg_x
-set tracks [assign logic VDD GND]
-set terminals(logic) {}
-set top [lay_tracks logic [lreverse $tracks] $gnd_track_y $track_pitch {GND 6 VDD 1}]
-set logic_y [expr {$top + 1.2}]
-logic_row $logic_y 1
+lay_tracks logic
 stubs logic
 foreach net $logic_ports {
     set y $track(logic,$net)

@@ -2,7 +2,9 @@
 
 Minstim is one bipolar current-stimulator channel for a head-mounted, inductively powered deep-brain-stimulation implant, built as a hard macro in SKY130. It drives a stimulation electrode (ELEC) against a return electrode (RET) with biphasic, cathodic-first pulses of 0 to 620 uA in 20 uA steps, from an adaptive supply of 2.5 to 4.6 V, and then balances the residual charge actively. Source and sink current must match, because any cathodic and anodic difference stays in the tissue as charge.
 
-The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 devices sits at the electrode on each side, every unit in triode at 100 mV drain-source voltage, with no mirror after a DAC. A reference amplifier holds a replica unit at 100 mV while it carries the 20 uA reference, and a servo amplifier drives a regulating cascode so that the array's common drain follows the replica's drain. The headroom is therefore 100 mV plus one cascode, and the current changes by at most 0.011% as the driver drop falls from 1 V to 0.4 V.
+The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 devices sits at the electrode on each side, every unit in triode at 100 mV drain-source voltage, with no mirror after a DAC. A reference amplifier holds a replica unit at 100 mV while it carries the 20 uA reference, and a servo amplifier drives a regulating cascode so that the array's common drain follows the replica's drain. The headroom is therefore 100 mV plus one cascode.
+
+The pulse edges are shaped so that the current starts from the code rather than from the supply. Every bit gate rests on the gate line while its array is idle, and break-before-make switches ground only the deselected gates at a pulse start, so the reference sees no charge step. While idle, the servo holds its cascode gate near the code-1 level with its second stage diode-connected, and an upper cascode, off while idle, isolates the electrode. RET ramps at about 20 V/us, and the loop is released 0.15 to 0.25 us after the code arrives. On the sink side the upper cascode also splits the drain voltage, so that neither nfet reaches the 3 V where impact ionisation current would reach the electrode.
 
 ## Block diagram
 
@@ -19,8 +21,8 @@ The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 d
        │      ├─ cmp_strobe ─────── ls_up ─> window comparator      │
        │      <─ cmp_hi, cmp_lo ── ls_down <─ 2 x latch_comp <──────┘
        └──────┘
- core = source_driver + sink_driver
- driver = triode array with replica and cascode + servo amplifier + reference amplifier
+ core (drawn) = source_driver + sink_driver, without the reference amplifiers
+ driver = triode array with replica and two cascodes + servo amplifier + reference amplifier
 ```
 
 Every 1.8 V control line enters through a kit standard cell at VDIG before its level shifter. The controller is synthesisable SystemVerilog in `rtl/`, run inside ngspice through d_cosim with Verilator.
@@ -75,7 +77,7 @@ Not built yet, and listed in `signoff/pending` with its reason: the drawn core a
 
 ## Tools
 
-The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, tclsh with tcltest, and `signoff`, the project's tested sign-off command. `signoff run signoff/minstim.toml` judges every row of the specification at its corners. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, each with its reason.
+The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, Magic with the kit's rc file, netgen, KLayout, tclsh with tcltest, and `signoff`, the project's tested sign-off command. `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its full-scale row), and `signoff run signoff/minstim.toml` judges every row of the specification at its corners, with the core simulated from its extracted layout. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, each with its reason.
 
 ## Use
 
@@ -84,7 +86,9 @@ On a fresh machine with the tools above:
 | Command | What it does |
 |---|---|
 | `make` | builds the controller library for d_cosim and runs the whole channel at tt_3v3_27c, printing its imbalance, residual, delivered charges and balance pulses |
-| `make test` | builds everything, runs the Tcl measurement tests and the controller's Icarus benches, then `signoff run signoff/minstim.toml` whole, and prints `signoff/pending` |
+| `make layout` | draws the four core leaves with Magic into `build/layout/` and prints their areas |
+| `make test` | builds everything, runs the Tcl measurement tests, the controller's Icarus benches and its synthesis with a latch check, then `signoff run` whole on `signoff/core.toml` and `signoff/minstim.toml`, and prints `signoff/pending` |
+| `make core-plot` | redraws `doc/core_layout.png` from the built layout with KLayout in batch (`$PYTHON_EXE`) |
 
 CI runs `.ci/run`, which installs its Debian packages and then runs `make test`.
 
@@ -95,8 +99,9 @@ CI runs `.ci/run`, which installs its Debian packages and then runs `make test`.
 | `spice/` | one subcircuit a file: the leaf blocks, and the parents `sink_driver`, `source_driver`, `core` and `minstim` that only wire leaves together |
 | `rtl/` | the controller and its d_cosim wrapper |
 | `tb/` | the controller's self-checking Icarus bench, its reset test and their runner |
-| `bench/` | ngspice testbenches, one for each bench of `signoff/minstim.toml` |
+| `layout/` | one Magic Tcl script for each drawn leaf of the core, their shared drawing procedures, and the script that plots the core |
+| `bench/` | ngspice testbenches, one for each bench of the configurations |
 | `tcl/` | measurement helpers (raw-file reader, charge, averaged current, DNL and INL, settling, mismatch) and the scripts that print each bench's figures |
 | `tests/` | tcltest cases for the helpers, their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the log of design failures |
+| `signoff/` | the configurations of the channel and of the drawn core, their locked limits and the pending list |
+| `doc/` | the design review table, the log of design failures and the picture of the drawn core |
