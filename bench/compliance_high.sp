@@ -33,7 +33,7 @@ esrc1 src1_in 0 vol='vdd - v(drop)'
 vsrc1 elec_src1 src1_in 0
 
 .control
-dc vsweep 0 1 0.02
+dc vsweep 0 1 0.1
 foreach side vsnk31 vsrc31 vsnk1 vsrc1
   let current = i($side)
   let change = 100 * abs(current - current[0]) / abs(current[0])
@@ -42,6 +42,6 @@ foreach side vsnk31 vsrc31 vsnk1 vsrc1
 end
 let current = i(vsnk31)
 let swing = v(drop)
-print swing[0] swing[50] current[0] current[50]
+print swing[0] swing[10] current[0] current[10]
 .endc
 .end

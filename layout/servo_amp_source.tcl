@@ -240,7 +240,7 @@ set right_x [expr {max($right_x, $right)}]
 # at the channel's ends
 set x [lindex [lsearch -inline -index 0 $row_top upper_source] 2]
 set placed {}
-foreach {name w top_net bottom_net} {upper_c 14 VCU VDD late_c 15 release_b GND} {
+foreach {name w top_net bottom_net} {upper_c 14 VCU VDD late_c 8 release_b GND} {
     set half [expr {$w / 2.0 + 0.93}]
     set x [expr {$x + 1.5 + $half}]
     set height 0

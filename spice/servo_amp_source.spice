@@ -52,12 +52,12 @@ xupper_p VCU start upper_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.8 
 xupper_n VCU start upper_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xupper_limit upper_mid IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
 xupper_c VCU VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* loop release about 0.15 us after start, 2.5 uA into 0.45 pF down to a skewed inverter's threshold,
+* loop release about 0.06 us after start, 2.5 uA into 0.15 pF down to a skewed inverter's threshold,
 * once the upper cascode gate has ramped and the deselected gates have settled
 xlate_p release_b start VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xlate_n release_b start late_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xlate_limit late_mid IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
-xlate_c release_b GND sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xlate_c release_b GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xlate_inv_p loop_on release_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xlate_inv_n loop_on release_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 * second stage diode switch
