@@ -135,12 +135,15 @@ cases that its benches did not run were simulated on a copy. Findings 11 to
        charge onto the gate line. While idle the servo holds its cascode
        gate near the code-1 level with its second stage diode-connected,
        and an upper cascode isolates the electrode. RET ramps at about
-       20 V/us, and the loop is released 0.15 to 0.25 us after the code.
-       The peak excess fell from 1.35 to 2.1 mA to 45 to 80 uA at code 1,
-       but codes 18 and 31 still overshoot by 0.2 to 0.7 mA. The balance
-       pulse charge is met.
-     - ``peak_excess`` row at every corner (not met at codes 18 and 31,
-       listed in ``signoff/pending``), ``balance_charge`` row
+       20 V/us, and the loop is released 0.25 us (sink) and 0.06 us (source)
+       after the code.
+       On the extracted core the peak excess fell from 1.35 to 2.1 mA to
+       53 to 123 uA at code 1, but codes 18 and 31 still overshoot by 0.28
+       to 0.75 mA. The balance
+       pulse charge is 4.0 nC at tt_3v3_27c and ff_4v6_70c and 4.5 nC at
+       ss_2v5_0c.
+     - ``peak_excess`` row at every corner (not met at codes 18 and 31)
+       and ``balance_charge`` row (not met at ss_2v5_0c), both pending
    * - 12
      - At ff, 4.6 V, the sink cascode's impact-ionisation current reached
        the electrode: +3.1% of full scale at 4.5 V of drop, +4.8% at code 1.

@@ -138,8 +138,9 @@ RET step through the pin capacitance
 Loop released before RET had risen
    With RET ramping, a servo released at the code edge found no headroom on
    the electrode, drove its cascode gate on to 1.5 V and overshot once RET
-   arrived. The loop is now released 0.25 us (sink) and 0.15 us (source)
-   after the code, timed by 2.5 uA into a small capacitor.
+   arrived. The loop is now released 0.25 us after the code on the sink side,
+   timed by 2.5 uA into a small capacitor, and the source side got 0.15 us at
+   first.
 
 Port and inner net shorted by case
    The source servo's hold logic named an inner net ``run`` beside the port
@@ -153,8 +154,15 @@ Overshoot at codes 18 and 31
    gate passes its target by 70 to 110 mV before the loop responds. At code 31
    that is 0.2 to 0.3 mA. Doubling the Miller capacitance to 14.4 pF halved the
    overshoot (215 and 332 uA at code 31), but it slowed wake-up to 5.17 us at
-   tt_3v3_27c, over the 5 us limit, so it was reverted. The row stays open in
-   ``signoff/pending``.
+   tt_3v3_27c, over the 5 us limit, so it was reverted. At ss_2v5_0c the same
+   overshoot puts 4.5 nC into each source balance pulse instead of 4.0 nC.
+   Both rows stay open in the pending list.
+
+Wake-up at ss on the extracted core
+   With the core extracted, the source side woke in 5.03 us at ss_2v5_0c, over
+   the 5 us limit (4.80 us on the schematic). The source loop release was cut
+   from 0.15 us to about 0.06 us, which the source needs only to let the
+   deselected gates settle, and the extracted figure became 4.95 us.
 
 Layout
 ------

@@ -4,7 +4,7 @@ Minstim is one bipolar current-stimulator channel for a head-mounted, inductivel
 
 The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 devices sits at the electrode on each side, every unit in triode at 100 mV drain-source voltage, with no mirror after a DAC. A reference amplifier holds a replica unit at 100 mV while it carries the 20 uA reference, and a servo amplifier drives a regulating cascode so that the array's common drain follows the replica's drain. The headroom is therefore 100 mV plus one cascode.
 
-The pulse edges are shaped so that the current starts from the code rather than from the supply. Every bit gate rests on the gate line while its array is idle, and break-before-make switches ground only the deselected gates at a pulse start, so the reference sees no charge step. While idle, the servo holds its cascode gate near the code-1 level with its second stage diode-connected, and an upper cascode, off while idle, isolates the electrode. RET ramps at about 20 V/us, and the loop is released 0.15 to 0.25 us after the code arrives. On the sink side the upper cascode also splits the drain voltage, so that neither nfet reaches the 3 V where impact ionisation current would reach the electrode.
+The pulse edges are shaped so that the current starts from the code rather than from the supply. Every bit gate rests on the gate line while its array is idle, and break-before-make switches ground only the deselected gates at a pulse start, so the reference sees no charge step. While idle, the servo holds its cascode gate near the code-1 level with its second stage diode-connected, and an upper cascode, off while idle, isolates the electrode. RET ramps at about 20 V/us, and the loop is released 0.25 us (sink) and 0.06 us (source) after the code arrives. On the sink side the upper cascode also splits the drain voltage, so that neither nfet reaches the 3 V where impact ionisation current would reach the electrode.
 
 ## Block diagram
 
@@ -43,37 +43,57 @@ Every 1.8 V control line enters through a kit standard cell at VDIG before its l
 
 ## Results
 
-The schematic is simulated with junction areas and wire-load estimates. Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). No figure here comes from a model or an extracted layout yet.
+Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). No figure here comes from a model.
 
-Every figure below is on the schematic, from the run `signoff run signoff/minstim.toml` started 2026-12-19 23:10 UTC, and gives the worst value over the corners that its row names.
+The extracted figures come from `make test` in the clean-clone CI run of commit e364487 (2026-12-20, 07:12 to 07:48 UTC, 36 minutes on 8 cores). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC). Its high-drop and fault items were not run, and the source loop release was shortened after it (the schematic wake-up at ss_2v5_0c moved from 4.80 to 4.68 us in a single-bench run). Each figure is the worst over the corners that its row names.
 
-| Row | Limit | Worst | Corner of the worst | Range over corners |
+| Row | Limit | Extracted core, worst | Corner | Schematic, worst |
 |---|---|---|---|---|
-| full-scale current, code 31, 1 V driver drop | 589 to 651 uA | 621.65 uA | ff_4v6_70c | 619.52 to 621.65 uA |
-| compliance droop, 1 V to 0.4 V driver drop | at most 2% | 0.0106% | ss_2v5_0c | 0.00004 to 0.0106% |
-| source/sink mismatch, mean and 3 sigma of 30 samples | within 3% | -2.17% | ff_4v6_70c | |
-| DNL, both polarities | at most 0.5 LSB | 0.0017 LSB | ss_2v5_0c | 0.00001 to 0.0017 LSB |
-| INL, both polarities | at most 1 LSB | 0.0080 LSB | ss_2v5_0c | 0.00006 to 0.0080 LSB |
-| imbalance, codes 28 and 18 | 70 to 90 mV | 80.88 mV | tt_3v3_27c | tt only |
-| residual 1 ms after the anodic phase, codes 28 and 18 | within 60 mV | -39.00 mV | ss_2v5_0c | -39.00 to -28.22 mV |
-| residual, codes 18 and 28 (project row) | within 60 mV | 26.10 mV | tt_3v3_27c | tt only |
-| wake-up to 2% of full scale | at most 5 us | 4.24 us | tt_3v3_27c | 3.83 to 4.24 us |
-| quiescent current, active, from VDD, VDIG and the IBIAS pin | at most 250 uA | 236.1 uA | tt_3v3_27c | tt only |
-| supply current in power-down, IBIAS pin included | at most 1 uA | 0.018 uA | ff_4v6_70c | ff only |
-| phase margin, driver loops at codes 1 and 31 | at least 45 deg | 55.1 deg | ff_4v6_70c | 55.1 to 87.8 deg |
-| phase margin, readout | at least 45 deg | 88.07 deg | ff_4v6_70c | 88.07 to 88.28 deg |
+| full-scale current, code 31, 1 V driver drop | 589 to 651 uA | 619.45 to 621.64 uA | ss, ff | 619.52 to 621.65 uA |
+| full-scale current on the extracted core (`signoff/core.toml`) | 589 to 651 uA | 619.45 to 621.64 uA | ss, ff | |
+| compliance droop, 1 V to 0.4 V driver drop | at most 2% | 0.0107% | ss | 0.0115% |
+| current change up to a drop of VDD - 0.2 V, codes 1 and 31 (project row) | at most 2% | 0.099% | ff | not run |
+| source/sink mismatch, mean and 3 sigma of 30 samples | within 3% | -2.18% | ss | -2.22% (ff) |
+| DNL, both polarities | at most 0.5 LSB | 0.0016 LSB | ss | 0.0017 LSB |
+| INL, both polarities | at most 1 LSB | 0.0074 LSB | ss | 0.0080 LSB |
+| imbalance, codes 28 and 18 | 70 to 90 mV | 79.90 mV | tt only | 80.01 mV |
+| residual 1 ms after the anodic phase, codes 28 and 18 | within 60 mV | -34.25 mV | ss | -34.52 mV |
+| residual, codes 18 and 28 (project row) | within 60 mV | 32.45 mV | tt only | 32.26 mV |
+| balance pulse charge (project row) | 3.8 to 4.2 nC | 4.56 nC, not met | ss | 4.53 nC, not met |
+| peak current excess at a pulse start and end, codes 1, 18, 31 (project row) | at most 60 uA | 754 uA, not met | ff | 723 uA, not met |
+| wake-up to 2% of full scale | at most 5 us | 4.95 us | ss | 4.80 us |
+| quiescent current, active, from VDD, VDIG and the IBIAS pin | at most 250 uA | 241.1 uA | tt only | 241.2 uA |
+| supply current in power-down, IBIAS pin included | at most 1 uA | 0.026 uA | ff only | 0.026 uA |
+| phase margin, driver loops at codes 1 and 31 | at least 45 deg | 55.4 deg | ff | 55.7 deg |
+| phase margin, readout | at least 45 deg | 88.07 deg | ff | 88.07 deg |
+| readout gain, ELEC to VRO (project row) | 1.9 to 2.1 | 1.975 to 2.021 | ff | 1.975 to 2.021 |
+| readout settling to 1% (project row) | at most 5 us | 3.78 us | ff | 3.78 us |
+| readout phase margin in the connect phase (project row) | at least 60 deg | 88.40 deg | ff | 88.40 deg |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, no corner | |
 
-The channel bench runs the whole channel, with the controller in d_cosim, through one biphasic pulse and its balancing:
+The readout, its comparators and the bias block are not drawn, so their rows see the extracted core only through the electrode and the bias lines.
 
-| Corner | Cathodic charge | Anodic charge | Imbalance | Balance pulses | Residual |
-|---|---|---|---|---|---|
-| tt_3v3_27c | 112.83 nC | 72.39 nC | 80.88 mV | 6 | -29.09 mV |
-| ss_2v5_0c | 112.49 nC | 72.17 nC | 80.66 mV | 5 | -39.00 mV |
-| ff_4v6_70c | 113.33 nC | 72.56 nC | 81.55 mV | 6 | -28.22 mV |
-| tt_3v3_27c, codes 18 and 28 | 72.59 nC | 112.50 nC | 79.82 mV | 6 | 26.10 mV |
+The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted layout fault (a unit of bit 3 drawn on the gate line of bit 4) is caught by LVS:
 
-Not built yet, and listed in `signoff/pending` with its reason: the drawn core and its extraction, the Verilog-A model (model agreement and the efficiency stretch row), the OpenROAD flow of the controller (routing, setup and hold rows), the datasheet, and the model and layout faults.
+| Leaf | Area |
+|---|---|
+| sink_array | 28,428 um2 |
+| source_array | 28,629 um2 |
+| servo_amp_sink | 34,420 um2 |
+| servo_amp_source | 27,474 um2 |
+
+![drawn core](doc/core_layout.png)
+
+The channel bench runs the whole channel, with the controller in d_cosim and the core extracted, through one biphasic pulse and its balancing:
+
+| Corner | Cathodic charge | Anodic charge | Imbalance | Balance pulses | Balance pulse charge | Residual |
+|---|---|---|---|---|---|---|
+| tt_3v3_27c | 112.01 nC | 72.07 nC | 79.90 mV | 6 | 4.02 to 4.07 nC | -31.20 mV |
+| ss_2v5_0c | 111.87 nC | 72.50 nC | 78.76 mV | 5 | 4.02 to 4.56 nC | -34.25 mV |
+| ff_4v6_70c | 112.32 nC | 72.13 nC | 80.39 mV | 6 | 4.02 to 4.07 nC | -31.61 mV |
+| tt_3v3_27c, codes 18 and 28 | 72.03 nC | 112.08 nC | 80.09 mV | 6 | 3.96 to 4.01 nC | 32.45 mV |
+
+Open, and listed in `signoff/pending` with its reason: the peak current excess at pulse starts (codes 18 and 31 overshoot by 0.3 to 0.75 mA), the balance pulse charge at ss_2v5_0c, the Verilog-A model (model agreement and the efficiency stretch row), the OpenROAD flow of the controller (routing, setup and hold rows), the datasheet and the model fault.
 
 ## Tools
 
