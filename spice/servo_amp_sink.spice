@@ -64,8 +64,8 @@ xlate_inv_p loop_off release VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6
 xlate_inv_n loop_off release GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 * second stage diode switch
 xhold_diode n2 loop_off OUT GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
-* hold level: half the cascode's width at the same length, so with about 10 uA the held gate sits
-* 0.1 V below the cascode's operating level at code 1
+* hold level: half the cascode's width at the same length; with about 10 uA the held gate sits
+* 0.2 V below the cascode's operating level at code 1 at tt
 xhold_level_switch OUT loop_off hold_level GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xhold_level hold_level hold_level GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1 ad=60 as=60 pd=201.2 ps=201.2
 

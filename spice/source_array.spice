@@ -48,7 +48,8 @@ xb4_15 OUTD g4 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 p
 xdummy0 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 xdummy1 VDD VDD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
 
-* gate-line reservoir, 3.7 pF; a larger one cut the droop at pulse start further but slowed wake-up
+* gate-line reservoir, 3.7 pF; it takes the charge of the deselected gates when they rejoin the
+* line after a pulse, so the reference has settled again before the next one
 xreservoir0 VG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xreservoir1 VG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -56,7 +57,8 @@ xreservoir1 VG VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * no charge onto the gate line; each bit's pass and supply switches break before they make
 * select and deselect both come from the fast-rising bit line; the complement falls slowly and
 * would glitch a selected gate at the pulse start
-* logic devices, series pfets at four times the nfet width
+* logic devices, series pfets at four times the nfet width; switches settle a bit's gates in about
+* 100 ns
 
 * bit 0
 xdeselect_pa0 deselect_mid0 D0 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
@@ -127,7 +129,7 @@ xswitch_n2 VG pass2 g2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 
 xswitch_p2 VG pass_b2 g2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xswitch_supply2 g2 supply_b2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 
-* bit 3, switches at twice the width for the larger gate load
+* bit 3; the 8 and 16 unit bits get switches of twice the width for their gate load
 xdeselect_pa3 deselect_mid3 D3 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xdeselect_pb3 deselect3 idle deselect_mid3 VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xdeselect_na3 deselect3 D3 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
@@ -194,7 +196,7 @@ xidle_hold OUTD ACTIVE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=
 * cascode, 620 uA at vsg near 1.2 V so that 0.3 V vsd still holds
 xcascode split VC OUTD OUTD sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 ad=300.0 as=300.0 pd=1001.2 ps=1001.2
 
-* upper cascode, gate at ground while running, about 45 mV at 620 uA and 0.4 V drop at ss;
+* upper cascode, gate at ground while running, an estimated 45 mV at 620 uA and 0.4 V drop at ss;
 * off while idle, so the lower cascode can rest near its threshold without leaking into the electrode
 xcascode_upper ELEC VCU split split sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 ad=300.0 as=300.0 pd=1001.2 ps=1001.2
 
