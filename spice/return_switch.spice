@@ -26,10 +26,11 @@ xsense_p_n pgate_b pgate GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.3 a
 
 * edge rate: a step of RET drives the electrode pin capacitance through the tissue resistance and
 * gave a current spike of VDD over 2 kOhm at every sink pulse edge. The pfet turns on through a 10 uA
-* mirror into a 0.5 pF Miller capacitor from RET, so RET rises at about 20 V/us at every corner.
-* The nfet turns on through 270 kOhm instead, because it must also ground RET with no bias in
-* power-down, and RET falls in 0.1 to 0.4 us. Each switch also turns off through 270 kOhm, so its
-* Miller capacitor does not kick the floating RET by half a volt at the changeover.
+* mirror into a 0.5 pF Miller capacitor from RET, so RET rises at about 20 V/us, set by the bias current
+* rather than by the supply. The nfet turns on through 270 kOhm instead, because it must also ground
+* RET with no bias in power-down; RET is estimated to fall in 0.1 to 0.4 us. Each switch also turns
+* off through 270 kOhm, so its Miller capacitor does not kick the floating RET by half a volt
+* at the changeover.
 xslew_diode IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
 xslew_top_limit nand_low IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
 xslew_top_off VDD nand_high GND sky130_fd_pr__res_high_po w=0.35 l=270
