@@ -3,7 +3,7 @@ COSIM := $(BUILD)/cosim
 RTL := rtl/minstim_ctrl.sv
 COSIM_RTL := rtl/minstim_ctrl_cosim.sv $(RTL)
 
-.PHONY: all channel test measure-test logic cosim synth core-plot clean
+.PHONY: all channel test measure-test logic cosim synth core-plot crossed clean
 
 CONFIG := signoff/minstim.toml
 CONFIGS := signoff/core.toml signoff/minstim.toml
@@ -15,8 +15,16 @@ channel: cosim layout
 	signoff sim $(CONFIG) channel --corner tt_3v3_27c
 
 # every test, then sign-off of every configuration; the pending list is printed either way
+# the configurations run side by side, each into its own log, which is printed once it ends
 test: cosim layout measure-test logic synth
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	mkdir -p $(BUILD)/logs
+	status=0; pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	set -- $$pids; for config in $(CONFIGS); do \
+		wait $$1 || status=1; shift; \
+		cat $(BUILD)/logs/$$(basename $$config .toml).log; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 measure-test:
@@ -63,6 +71,18 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 # the picture of the drawn core in the README
 core-plot: layout
 	$(PYTHON_EXE) layout/plot_core.py
+
+# each block's shortest bench once at the crossed corners, outside CI; the figures go to
+# doc/crossed_corners.csv, which this target generates, missed rows included, and the full
+# printout to build/crossed.log; the target fails when signoff sim does
+CROSSED_CORNERS := ss_4v6_0c,ss_2v5_70c,ff_2v5_70c,ff_2v5_0c,ss_2v5_0c_rc_low,ff_4v6_70c_rc_high,sf_2v5_0c,fs_2v5_70c
+CROSSED_BENCHES := fullscale stability readout wakeup
+
+crossed: cosim layout
+	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+		--out $(BUILD)/crossed > $(BUILD)/crossed.log 2>&1; status=$$?; cat $(BUILD)/crossed.log; \
+		tclsh crossed/table.tcl $(BUILD)/crossed/spec/values.csv > doc/crossed_corners.csv || exit 1; \
+		exit $$status
 
 clean:
 	rm -rf $(BUILD)

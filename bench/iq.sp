@@ -17,13 +17,13 @@ vsense_vdig vdig_sense vdig 0
 xibias ibias_bench vdd_src ibias_source
 vsense_ibias ibias_bench ibias 0
 
-* active from 30 us to 150 us with zero codes, the readout and strobe cycling at the clock rate
-vpd pd_src 0 pwl(0 0 10u {vdig} 30u {vdig} 30.005u 0 150u 0 150.005u {vdig})
+* active from 30 us to 110 us with zero codes, the readout and strobe cycling at the clock rate
+vpd pd_src 0 pwl(0 0 10u {vdig} 30u {vdig} 30.005u 0 110u 0 110.005u {vdig})
 rpd pd_src pd 1k
 vtie_gnd tie_gnd_src 0 pwl(0 0 10u {vdig})
 rtie_gnd tie_gnd_src tie_gnd 1k
-* the cycling stops at 150 us, as the controller holds these lines low in power-down
-vactive active 0 pwl(0 1 150u 1 150.005u 0)
+* the cycling stops at 110 us, as the controller holds these lines low in power-down
+vactive active 0 pwl(0 1 110u 1 110.005u 0)
 vrst rst_clock 0 pulse(0 {vdig} 30u 5n 5n 9.995u 20u)
 brst rst_src 0 v = v(rst_clock) * v(active)
 rrst rst_src rst 1k
@@ -46,7 +46,10 @@ cdouble cap_top ret 500n
 .control
 set filetype=ascii
 save time i(vsense_vdd) i(vsense_vdig) i(vsense_ibias)
-tran 0.02u 300u 0 50n
+* ngspice's default tolerance for this long run; at tt_3v3_27c the active current moved by 0.05%
+* from the sign-off's 1e-4 (design failures log, Simulation time)
+option reltol=1e-3
+tran 0.02u 200u 0 50n
 write iq.raw i(vsense_vdd) i(vsense_vdig) i(vsense_ibias)
 .endc
 .end

@@ -16,20 +16,21 @@ rdigital vdig_src vdig 1
 xibias ibias vdd ibias_source
 
 * control lines at vdig through 1 kOhm, 5 ns edges; pd released at 20 us
-* pulses of 20 us every 40 us from 40 us: sink 1, source 1, sink 18, source 18, sink 31, source 31
+* pulses of 20 us every 30 us from 30 us: sink 1, source 1, sink 18, source 18, sink 31, source 31;
+* the 10 us gaps leave the 2 us after each end to the peak search and the rest to the hold state
 vpd pd_src 0 pwl(0 {high} 20u {high} 20.005u 0)
-vsnk0 snk0_src 0 pwl(0 0 40u 0 40.005u {high} 60u {high} 60.005u 0 200u 0 200.005u {high} 220u {high} 220.005u 0)
-vsnk1 snk1_src 0 pwl(0 0 120u 0 120.005u {high} 140u {high} 140.005u 0 200u 0 200.005u {high} 220u {high} 220.005u 0)
-vsnk2 snk2_src 0 pwl(0 0 200u 0 200.005u {high} 220u {high} 220.005u 0)
-vsnk3 snk3_src 0 pwl(0 0 200u 0 200.005u {high} 220u {high} 220.005u 0)
-vsnk4 snk4_src 0 pwl(0 0 120u 0 120.005u {high} 140u {high} 140.005u 0 200u 0 200.005u {high} 220u {high} 220.005u 0)
-vsrc0 src0_src 0 pwl(0 0 80u 0 80.005u {high} 100u {high} 100.005u 0 240u 0 240.005u {high} 260u {high} 260.005u 0)
-vsrc1 src1_src 0 pwl(0 0 160u 0 160.005u {high} 180u {high} 180.005u 0 240u 0 240.005u {high} 260u {high} 260.005u 0)
-vsrc2 src2_src 0 pwl(0 0 240u 0 240.005u {high} 260u {high} 260.005u 0)
-vsrc3 src3_src 0 pwl(0 0 240u 0 240.005u {high} 260u {high} 260.005u 0)
-vsrc4 src4_src 0 pwl(0 0 160u 0 160.005u {high} 180u {high} 180.005u 0 240u 0 240.005u {high} 260u {high} 260.005u 0)
-vtie_vdd tie_vdd_src 0 pwl(0 0 40u 0 40.005u {high} 60u {high} 60.005u 0 120u 0 120.005u {high} 140u {high} 140.005u 0 200u 0 200.005u {high} 220u {high} 220.005u 0)
-vtie_gnd tie_gnd_src 0 pwl(0 {high} 40u {high} 40.005u 0 60u 0 60.005u {high} 120u {high} 120.005u 0 140u 0 140.005u {high} 200u {high} 200.005u 0 220u 0 220.005u {high})
+vsnk0 snk0_src 0 pwl(0 0 30u 0 30.005u {high} 50u {high} 50.005u 0 150u 0 150.005u {high} 170u {high} 170.005u 0)
+vsnk1 snk1_src 0 pwl(0 0 90u 0 90.005u {high} 110u {high} 110.005u 0 150u 0 150.005u {high} 170u {high} 170.005u 0)
+vsnk2 snk2_src 0 pwl(0 0 150u 0 150.005u {high} 170u {high} 170.005u 0)
+vsnk3 snk3_src 0 pwl(0 0 150u 0 150.005u {high} 170u {high} 170.005u 0)
+vsnk4 snk4_src 0 pwl(0 0 90u 0 90.005u {high} 110u {high} 110.005u 0 150u 0 150.005u {high} 170u {high} 170.005u 0)
+vsrc0 src0_src 0 pwl(0 0 60u 0 60.005u {high} 80u {high} 80.005u 0 180u 0 180.005u {high} 200u {high} 200.005u 0)
+vsrc1 src1_src 0 pwl(0 0 120u 0 120.005u {high} 140u {high} 140.005u 0 180u 0 180.005u {high} 200u {high} 200.005u 0)
+vsrc2 src2_src 0 pwl(0 0 180u 0 180.005u {high} 200u {high} 200.005u 0)
+vsrc3 src3_src 0 pwl(0 0 180u 0 180.005u {high} 200u {high} 200.005u 0)
+vsrc4 src4_src 0 pwl(0 0 120u 0 120.005u {high} 140u {high} 140.005u 0 180u 0 180.005u {high} 200u {high} 200.005u 0)
+vtie_vdd tie_vdd_src 0 pwl(0 0 30u 0 30.005u {high} 50u {high} 50.005u 0 90u 0 90.005u {high} 110u {high} 110.005u 0 150u 0 150.005u {high} 170u {high} 170.005u 0)
+vtie_gnd tie_gnd_src 0 pwl(0 {high} 30u {high} 30.005u 0 50u 0 50.005u {high} 90u {high} 90.005u 0 110u 0 110.005u {high} 150u {high} 150.005u 0 170u 0 170.005u {high})
 rpd pd_src pd 1k
 rsnk0 snk0_src snk0 1k
 rsnk1 snk1_src snk1 1k
@@ -58,22 +59,25 @@ cdouble cap_top ret 500n
 .control
 set filetype=ascii
 save time i(vload)
-tran 0.01u 270u 0 10n
+* ngspice's default tolerance for this long run; at tt_3v3_27c each peak moved by at most 0.8% (4 uA)
+* from the sign-off's 1e-4 (design failures log, Simulation time)
+option reltol=1e-3
+tran 0.01u 205u 0 10n
 
 * sink pulses draw current out of the load, so their peak is the minimum
 let iload = i(vload) * 1e6
-meas tran settled_snk1 avg iload from=55u to=60u
-meas tran peak_snk1 min iload from=40u to=62u
-meas tran settled_src1 avg iload from=95u to=100u
-meas tran peak_src1 max iload from=80u to=102u
-meas tran settled_snk18 avg iload from=135u to=140u
-meas tran peak_snk18 min iload from=120u to=142u
-meas tran settled_src18 avg iload from=175u to=180u
-meas tran peak_src18 max iload from=160u to=182u
-meas tran settled_snk31 avg iload from=215u to=220u
-meas tran peak_snk31 min iload from=200u to=222u
-meas tran settled_src31 avg iload from=255u to=260u
-meas tran peak_src31 max iload from=240u to=262u
+meas tran settled_snk1 avg iload from=45u to=50u
+meas tran peak_snk1 min iload from=30u to=52u
+meas tran settled_src1 avg iload from=75u to=80u
+meas tran peak_src1 max iload from=60u to=82u
+meas tran settled_snk18 avg iload from=105u to=110u
+meas tran peak_snk18 min iload from=90u to=112u
+meas tran settled_src18 avg iload from=135u to=140u
+meas tran peak_src18 max iload from=120u to=142u
+meas tran settled_snk31 avg iload from=165u to=170u
+meas tran peak_snk31 min iload from=150u to=172u
+meas tran settled_src31 avg iload from=195u to=200u
+meas tran peak_src31 max iload from=180u to=202u
 echo "settled_ua = $&settled_snk1"
 echo "settled_ua = $&settled_src1"
 echo "settled_ua = $&settled_snk18"

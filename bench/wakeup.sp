@@ -15,17 +15,18 @@ rdigital vdig_src vdig 1
 xibias ibias vdd ibias_source
 
 * control lines at vdig through 1 kOhm, 5 ns edges
-* the sink gets RET at VDD and code 31 at 40 us and wakes at 50 us, all restored at 100 us
-* the source gets code 31 at 140 us with RET grounded and wakes at 150 us, all restored at 200 us
-vpd pd_src 0 pwl(0 0 10u {vdig} 50u {vdig} 50.005u 0 100u 0 100.005u {vdig} 150u {vdig} 150.005u 0 200u 0 200.005u {vdig})
+* the sink gets RET at VDD and code 31 at 25 us and wakes at 30 us, all restored at 76 us
+* the source gets code 31 at 116 us with RET grounded and wakes at 126 us, after 50 us in power-down,
+* all restored at 172 us; each wake is followed for 46 us, the window of the settled current
+vpd pd_src 0 pwl(0 0 10u {vdig} 30u {vdig} 30.005u 0 76u 0 76.005u {vdig} 126u {vdig} 126.005u 0 172u 0 172.005u {vdig})
 rpd pd_src pd 1k
-vsink sink_src 0 pwl(0 0 40u 0 40.005u {vdig} 100u {vdig} 100.005u 0)
+vsink sink_src 0 pwl(0 0 25u 0 25.005u {vdig} 76u {vdig} 76.005u 0)
 rsink sink_src sink 1k
-vsource source_src 0 pwl(0 0 140u 0 140.005u {vdig} 200u {vdig} 200.005u 0)
+vsource source_src 0 pwl(0 0 116u 0 116.005u {vdig} 172u {vdig} 172.005u 0)
 rsource source_src source 1k
-vret_vdd ret_vdd_src 0 pwl(0 0 40u 0 40.005u {vdig} 100u {vdig} 100.005u 0)
+vret_vdd ret_vdd_src 0 pwl(0 0 25u 0 25.005u {vdig} 76u {vdig} 76.005u 0)
 rret_vdd ret_vdd_src ret_vdd 1k
-vret_gnd ret_gnd_src 0 pwl(0 0 10u {vdig} 40u {vdig} 40.005u 0 100u 0 100.005u {vdig})
+vret_gnd ret_gnd_src 0 pwl(0 0 10u {vdig} 25u {vdig} 25.005u 0 76u 0 76.005u {vdig})
 rret_gnd ret_gnd_src ret_gnd 1k
 rquiet quiet 0 1k
 
@@ -42,7 +43,10 @@ cdouble cap_top ret 500n
 .control
 set filetype=ascii
 save time i(vload) v(elec) v(ret) v(cap_top)
-tran 0.02u 210u 0 20n
+* ngspice's default tolerance for this long run; at ss_2v5_0c the wake-up moved by 5 ns from the
+* sign-off's 1e-4 (design failures log, Simulation time)
+option reltol=1e-3
+tran 0.02u 173u 0 20n
 write wakeup.raw i(vload) v(elec) v(ret) v(cap_top)
 .endc
 .end

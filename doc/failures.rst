@@ -259,3 +259,54 @@ Pulse limit on an inside reading
    finish pulse. A first inside reading at the limit, or one pulse before it,
    locked START out with about -38 mV on the capacitor. The limit is now
    checked only before a pulse that follows an outside reading.
+
+Simulation time
+---------------
+
+The figures in this section come from single-bench runs of
+``signoff sim signoff/minstim.toml`` with the core extracted, on 8 cores
+shared with other runs, and from the clean-clone CI runs named.
+
+Sign-off over its time budget
+   With the core extracted, the channel had about 1,500 kit devices (982 in
+   the core) and 1,500 parasitic capacitors, and ``make test`` took 36 to 40
+   minutes in CI. On a machine shared with other runs, each pulse bench ran
+   out of signoff's 30-minute limit. In an operating point, ngspice's default
+   solver spent about a third of the time factoring and solving the matrix. The sign-off now
+   selects KLU, which gave the same figures (the channel at ff_4v6_70c to 7
+   digits) in about half the time. The four long transients (channel, pulse,
+   wakeup, iq) set ngspice's default reltol of 1e-3 in their decks; against
+   1e-4, the channel gave the same balance pulses and figures within 0.01% at
+   tt_3v3_27c, ss_2v5_0c and ff_4v6_70c, each pulse peak moved by at most
+   0.8% (4 uA), the wake-up at ss_2v5_0c by 5 ns and the active current by
+   0.05%. The readout bench, whose latches once needed 1e-4, keeps it. The
+   pulse, wakeup and iq decks lost their idle stretches: pulses every 30 us
+   instead of 40 us, the first wake 20 us after the supply ramp instead of
+   40 us, and 40 us of power-down before the current is averaged instead of
+   100 us. The two configurations run side by side.
+
+Gmin stepping at every DC point
+   Every point of the DC sweeps (compliance, linearity, compliance_high) and
+   every operating point falls back to dynamic gmin stepping, 600 to 1,200
+   Newton iterations for one point. A deck of the bias block alone, fed by
+   the bench's IBIAS source, does it too, and stops doing it when the
+   power-down switch on the bias input node (``xpd_ncas``, off in operation)
+   is removed; the drivers do it on their own as well, with every
+   power-down switch of the schematic blocks removed. The cause in the
+   drivers was not found. Gmin stepping ends at the nominal gmin, so each
+   point is a solution of the same circuit; the cost is run time.
+
+Wake-up at crossed corners
+   Runs of each block's shortest bench at crossed corners (``make crossed``)
+   found the source side waking in 5.28 us at ss, 2.5 V, 70 C and 5.61 us
+   at ss, 2.5 V, 0 C with low resistors and capacitors, over the 5 us
+   limit, in a first version of the wakeup deck with 20 us of power-down
+   before the source wake. The source reference loop slews the gate line
+   from VDD while the replica drain sits at ground, pulled there by its
+   20 uA reference, and the gate line runs on past its level while the
+   replica drags its drain, loaded by the servo input pair, back across
+   2.4 V with the servo's input gates on it; the current peaks at 1.1 mA and the gate line then recovers with a
+   time constant of about 0.35 us. With low resistors the replica's drain voltage is
+   smaller and its gate line has further to go. Not fixed: a clamp that
+   keeps the replica drain within a threshold of its level while the loop is
+   off is the next step. The crossed figures are listed in the pending list.

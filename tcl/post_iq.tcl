@@ -9,5 +9,5 @@ foreach supply [measure::vector $plots i(vsense_vdd)] digital [measure::vector $
 }
 
 # four whole 10 us cycles in each state
-puts "active_ua = [expr {[measure::average $times $total 100e-6 140e-6] * 1e6}]"
-puts "pd_ua = [expr {[measure::average $times $total 250e-6 290e-6] * 1e6}]"
+puts "active_ua = [expr {[measure::average $times $total 70e-6 110e-6] * 1e6}]"
+puts "pd_ua = [expr {[measure::average $times $total 160e-6 200e-6] * 1e6}]"

@@ -7,7 +7,7 @@ set load [measure::vector $plots i(vload)]
 
 # sink current is negative into the load, source current positive
 set waits {}
-foreach {side release sign} {sink 50e-6 -1 source 150e-6 1} {
+foreach {side release sign} {sink 30e-6 -1 source 126e-6 1} {
     set current {}
     foreach value $load {
         lappend current [expr {$sign * $value}]

@@ -55,6 +55,9 @@ cdouble cap_top ret 500n
 .control
 set filetype=ascii
 save time v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
+* ngspice's default tolerance for this long run: at each corner it gave the same balance pulses,
+* and figures within 0.01%, as the sign-off's 1e-4 (design failures log, Simulation time)
+option reltol=1e-3
 tran 0.2u 1.8m 0 0.5u
 write channel.raw v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
 .endc
