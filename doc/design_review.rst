@@ -197,3 +197,40 @@ cases that its benches did not run were simulated on a copy. Findings 11 to
        extracted netlists carry the drawn wiring (0.7 pF on the source
        array's common drain, more than twice the estimate).
      - ``lvs`` and ``pex`` of ``signoff/core.toml``
+
+Crossed corners and sign-off time
+---------------------------------
+
+Each block's shortest bench was run once at eight crossed corners of the
+specification's ranges (``crossed/crossed.toml``), and the clean-clone CI
+time was measured against its 30-minute aim. Findings 18 and 19 held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - With the core extracted, ``make test`` took 36 to 40 minutes in CI,
+       and on a shared machine each pulse bench ran out of signoff's
+       30-minute limit.
+     - medium
+     - KLU in place of ngspice's default solver; ngspice's default reltol in
+       the four long transients, checked against 1e-4 at every corner of the
+       channel; idle stretches trimmed from the pulse, wakeup and iq decks;
+       the two configurations run side by side.
+     - the clean-clone CI time in the README
+   * - 19
+     - The source side wakes in 5.28 us at ss, 2.5 V, 70 C and in 5.61 us at
+       ss, 2.5 V, 0 C with low resistors and capacitors, over the 5 us
+       limit: the gate line overshoots while the replica drain is dragged
+       back from ground.
+     - high
+     - A diode on each replica drain holds it within about 1.3 V of its
+       rail while its loop is off or slewing; the source then woke in
+       4.73 us at that corner.
+     - ``make crossed`` (``doc/crossed_corners.csv``)

@@ -298,15 +298,23 @@ Gmin stepping at every DC point
 
 Wake-up at crossed corners
    Runs of each block's shortest bench at crossed corners (``make crossed``)
-   found the source side waking in 5.28 us at ss, 2.5 V, 70 C and 5.61 us
-   at ss, 2.5 V, 0 C with low resistors and capacitors, over the 5 us
-   limit, in a first version of the wakeup deck with 20 us of power-down
-   before the source wake. The source reference loop slews the gate line
-   from VDD while the replica drain sits at ground, pulled there by its
-   20 uA reference, and the gate line runs on past its level while the
-   replica drags its drain, loaded by the servo input pair, back across
-   2.4 V with the servo's input gates on it; the current peaks at 1.1 mA and the gate line then recovers with a
-   time constant of about 0.35 us. With low resistors the replica's drain voltage is
-   smaller and its gate line has further to go. Not fixed: a clamp that
-   keeps the replica drain within a threshold of its level while the loop is
-   off is the next step. The crossed figures are listed in the pending list.
+   found the source side waking in 5.28 us at ss, 2.5 V, 70 C and in 5.61 us
+   at ss, 2.5 V, 0 C with low resistors and capacitors, over the 5 us limit,
+   in a first version of the wakeup deck with 20 us of power-down before the
+   source wake. While the source reference loop slewed its gate line down
+   from VDD, its 20 uA reference held the replica drain at ground; the gate
+   line ran on past its level while the replica dragged its drain, with the
+   servo's input gates on it, back across 2.4 V, and the current peaked at
+   1.1 mA before the gate line recovered with a time constant of about
+   0.35 us. With low resistors the replica's drain voltage is smaller and
+   its gate line has further to go. Each reference amplifier now has a diode
+   on the replica drain (a pfet from VDD on the source side, an nfet to
+   ground on the sink side) that holds the drain within about 1.3 V of its
+   rail while the loop is off or slewing, beyond the servo's ready threshold
+   and off at the 0.1 V operating drop. With the wakeup deck as committed,
+   the wake-up went from 4.95 to 4.61 us at ss_2v5_0c, from 4.72 to 4.27 us
+   at tt_3v3_27c and from 4.27 to 3.79 us at ff_4v6_70c, and was 4.73 us at
+   ss, 2.5 V, 0 C with low resistors and capacitors (single-bench runs with
+   the inner nodes saved). The source current still peaks at 1.1 to 1.9 mA
+   at wake-up, because the reference amplifier's own first stage recovers
+   from its rail for about 0.4 us after the replica drain crosses its level.

@@ -109,6 +109,7 @@ On a fresh machine with the tools above:
 | `make layout` | draws the four core leaves with Magic into `build/layout/` and prints their areas |
 | `make test` | builds everything, runs the Tcl measurement tests, the controller's Icarus benches and its synthesis with a latch check, then `signoff run` whole on `signoff/core.toml` and `signoff/minstim.toml`, and prints `signoff/pending` |
 | `make core-plot` | redraws `doc/core_layout.png` from the built layout with KLayout in batch (`$PYTHON_EXE`) |
+| `make crossed` | outside CI: runs the fullscale, stability, readout and wakeup benches once at eight crossed corners (`crossed/crossed.toml`) and writes `doc/crossed_corners.csv` |
 
 CI runs `.ci/run`, which installs its Debian packages and then runs `make test`.
 
@@ -124,4 +125,5 @@ CI runs `.ci/run`, which installs its Debian packages and then runs `make test`.
 | `tcl/` | measurement helpers (raw-file reader, charge, averaged current, DNL and INL, settling, mismatch) and the scripts that print each bench's figures |
 | `tests/` | tcltest cases for the helpers, their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations of the channel and of the drawn core, their locked limits and the pending list |
-| `doc/` | the design review table, the log of design failures and the picture of the drawn core |
+| `crossed/` | the crossed-corner configuration, which adds corners to the channel's, and the script that tabulates its run |
+| `doc/` | the design review table, the log of design failures, the picture of the drawn core and the crossed-corner figures |
