@@ -59,10 +59,11 @@ cdouble cap_top ret 500n
 .control
 set filetype=ascii
 save time i(vload)
-* ngspice's default tolerance for this long run; at tt_3v3_27c each peak moved by at most 0.8% (4 uA)
-* from the sign-off's 1e-4 (design failures log, Simulation time)
+* ngspice's default tolerance for this long run, with steps of at most 20 ns against the peaks of about
+* 1 us; at tt_3v3_27c each peak moved by at most 1.0% (3.4 uA) from the sign-off's 1e-4 at 10 ns
+* (design failures log, Simulation time)
 option reltol=1e-3
-tran 0.01u 205u 0 10n
+tran 0.02u 205u 0 20n
 
 * sink pulses draw current out of the load, so their peak is the minimum
 let iload = i(vload) * 1e6

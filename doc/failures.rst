@@ -277,13 +277,17 @@ Sign-off over its time budget
    digits) in about half the time. The four long transients (channel, pulse,
    wakeup, iq) set ngspice's default reltol of 1e-3 in their decks; against
    1e-4, the channel gave the same balance pulses and figures within 0.01% at
-   tt_3v3_27c, ss_2v5_0c and ff_4v6_70c, each pulse peak moved by at most
-   0.8% (4 uA), the wake-up at ss_2v5_0c by 5 ns and the active current by
-   0.05%. The readout bench, whose latches once needed 1e-4, keeps it. The
-   pulse, wakeup and iq decks lost their idle stretches: pulses every 30 us
-   instead of 40 us, the first wake 20 us after the supply ramp instead of
-   40 us, and 40 us of power-down before the current is averaged instead of
-   100 us. The two configurations run side by side.
+   tt_3v3_27c, ss_2v5_0c and ff_4v6_70c, the wake-up at ss_2v5_0c moved by
+   5 ns and the active current by 0.05%; the pulse deck, with its largest
+   step raised from 10 to 20 ns as well, moved each peak at tt_3v3_27c by at
+   most 1.0% (3.4 uA). The readout bench, whose latches once needed 1e-4,
+   keeps it. The pulse, wakeup and iq decks lost their idle stretches:
+   pulses every 30 us instead of 40 us, the first wake 20 us after the
+   supply ramp instead of 40 us, and 40 us of power-down before the current
+   is averaged instead of 100 us. The two configurations run side by side.
+   The clean-clone CI run of commit 2ac426e, before the 20 ns step, took
+   32.4 minutes: the last pulse benches and the bit-4 fault's linearity runs
+   (4.4 minutes) ran on few cores at the end.
 
 Gmin stepping at every DC point
    Every point of the DC sweeps (compliance, linearity, compliance_high) and
@@ -293,8 +297,15 @@ Gmin stepping at every DC point
    power-down switch on the bias input node (``xpd_ncas``, off in operation)
    is removed; the drivers do it on their own as well, with every
    power-down switch of the schematic blocks removed. The cause in the
-   drivers was not found. Gmin stepping ends at the nominal gmin, so each
-   point is a solution of the same circuit; the cost is run time.
+   drivers is the upper cascode gate driver in each servo, a current-starved
+   inverter whose current sources run into an open switch: a source driver
+   with ideal bias and the servo's schematic stops gmin stepping when the
+   five devices of that driver are removed, and not when its power-down
+   switches or release delay are. Gmin stepping ends at the nominal gmin, so
+   each point is a solution of the same circuit; the cost is run time: the
+   benches that solve operating points take about 100 of the sign-off's 220
+   CPU-minutes. The fix changes a drawn leaf and
+   is not made yet.
 
 Wake-up at crossed corners
    Runs of each block's shortest bench at crossed corners (``make crossed``)

@@ -45,7 +45,7 @@ Every 1.8 V control line enters through a kit standard cell at VDIG before its l
 
 Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). No figure here comes from a model.
 
-The extracted figures come from `make test` in the clean-clone CI run of commit e364487 (2026-12-20, 07:12 to 07:48 UTC, 36 minutes on 8 cores). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC). Its high-drop and fault items were not run, and the source loop release was shortened after it (the schematic wake-up at ss_2v5_0c moved from 4.80 to 4.68 us in a single-bench run). Each figure is the worst over the corners that its row names.
+The extracted figures come from `make test` in the clean-clone CI run of commit 2ac426e (2026-12-20, 16:58 to 17:30 UTC, 32.4 minutes on 8 cores, over the 30-minute aim; see below). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4; the failures log (Simulation time) gives what that moved. The pulse deck of that commit took steps of at most 10 ns; the committed deck takes 20 ns. The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC), before the loop release change and the replica drain clamps, and were not run again. Its high-drop and fault items were not run. Each figure is the worst over the corners that its row names.
 
 | Row | Limit | Extracted core, worst | Corner | Schematic, worst |
 |---|---|---|---|---|
@@ -53,16 +53,16 @@ The extracted figures come from `make test` in the clean-clone CI run of commit 
 | full-scale current on the extracted core (`signoff/core.toml`) | 589 to 651 uA | 619.45 to 621.64 uA | ss, ff | |
 | compliance droop, 1 V to 0.4 V driver drop | at most 2% | 0.0107% | ss | 0.0115% |
 | current change up to a drop of VDD - 0.2 V, codes 1 and 31 (project row) | at most 2% | 0.099% | ff | not run |
-| source/sink mismatch, mean and 3 sigma of 30 samples | within 3% | -2.18% | ss | -2.22% (ff) |
+| source/sink mismatch, mean and 3 sigma of 30 samples | within 3% | -2.15% | ff | -2.22% (ff) |
 | DNL, both polarities | at most 0.5 LSB | 0.0016 LSB | ss | 0.0017 LSB |
 | INL, both polarities | at most 1 LSB | 0.0074 LSB | ss | 0.0080 LSB |
 | imbalance, codes 28 and 18 | 70 to 90 mV | 79.90 mV | tt only | 80.01 mV |
 | residual 1 ms after the anodic phase, codes 28 and 18 | within 60 mV | -34.25 mV | ss | -34.52 mV |
 | residual, codes 18 and 28 (project row) | within 60 mV | 32.45 mV | tt only | 32.26 mV |
 | balance pulse charge (project row) | 3.8 to 4.2 nC | 4.56 nC, not met | ss | 4.53 nC, not met |
-| peak current excess at a pulse start and end, codes 1, 18, 31 (project row) | at most 60 uA | 754 uA, not met | ff | 723 uA, not met |
-| wake-up to 2% of full scale | at most 5 us | 4.95 us | ss | 4.80 us |
-| quiescent current, active, from VDD, VDIG and the IBIAS pin | at most 250 uA | 241.1 uA | tt only | 241.2 uA |
+| peak current excess at a pulse start and end, codes 1, 18, 31 (project row) | at most 60 uA | 750 uA, not met | ff | 723 uA, not met |
+| wake-up to 2% of full scale | at most 5 us | 4.61 us | ss | 4.80 us |
+| quiescent current, active, from VDD, VDIG and the IBIAS pin | at most 250 uA | 241.0 uA | tt only | 241.2 uA |
 | supply current in power-down, IBIAS pin included | at most 1 uA | 0.026 uA | ff only | 0.026 uA |
 | phase margin, driver loops at codes 1 and 31 | at least 45 deg | 55.4 deg | ff | 55.7 deg |
 | phase margin, readout | at least 45 deg | 88.07 deg | ff | 88.07 deg |
@@ -92,6 +92,8 @@ The channel bench runs the whole channel, with the controller in d_cosim and the
 | ss_2v5_0c | 111.87 nC | 72.50 nC | 78.76 mV | 5 | 4.02 to 4.56 nC | -34.25 mV |
 | ff_4v6_70c | 112.32 nC | 72.13 nC | 80.39 mV | 6 | 4.02 to 4.07 nC | -31.61 mV |
 | tt_3v3_27c, codes 18 and 28 | 72.03 nC | 112.08 nC | 80.09 mV | 6 | 3.96 to 4.01 nC | 32.45 mV |
+
+Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout and wakeup benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted. Its first run found the source side waking in 5.28 and 5.61 us at the two slow crossings at 2.5 V; the replica drain clamps mended it. `doc/crossed_corners.csv` holds the figures of the run that it names.
 
 Open, and listed in `signoff/pending` with its reason: the peak current excess at pulse starts (codes 18 and 31 overshoot by 0.3 to 0.75 mA), the balance pulse charge at ss_2v5_0c, the Verilog-A model (model agreement and the efficiency stretch row), the OpenROAD flow of the controller (routing, setup and hold rows), the datasheet and the model fault.
 
