@@ -203,7 +203,8 @@ Crossed corners and sign-off time
 
 Each block's shortest bench was run once at eight crossed corners of the
 specification's ranges (``crossed/crossed.toml``), and the clean-clone CI
-time was measured against its 30-minute aim. Findings 18 and 19 held.
+time was measured against its 30-minute aim. Findings 18 and 19 held; 19 is
+only partly fixed.
 
 .. list-table::
    :header-rows: 1
@@ -232,5 +233,8 @@ time was measured against its 30-minute aim. Findings 18 and 19 held.
      - high
      - A diode on each replica drain holds it within about 1.3 V of its
        rail while its loop is off or slewing; the source then woke in
-       4.73 us at that corner.
+       4.73 us at that corner. Still open and listed: the source wakes in
+       7.31 us at sf, 2.5 V, 0 C (7.43 us without the clamps), and the
+       stability bench finds no operating point at ss, 2.5 V, 0 C with low
+       resistors and capacitors since the clamps.
      - ``make crossed`` (``doc/crossed_corners.csv``)

@@ -284,7 +284,10 @@ Sign-off over its time budget
    keeps it. The pulse, wakeup and iq decks lost their idle stretches:
    pulses every 30 us instead of 40 us, the first wake 20 us after the
    supply ramp instead of 40 us, and 40 us of power-down before the current
-   is averaged instead of 100 us. The two configurations run side by side.
+   is averaged instead of 100 us. The channel deck starts its pulse at
+   102.5 us instead of 202.5 us, 20 us after the balancing pass that follows
+   reset, and ends at 1.7 ms (at ss_2v5_0c the same balance pulses and
+   figures within 0.01%). The two configurations run side by side.
    The clean-clone CI run of commit 2ac426e, before the 20 ns step, took
    32.4 minutes: the last pulse benches and the bit-4 fault's linearity runs
    (4.4 minutes) ran on few cores at the end.
@@ -329,3 +332,13 @@ Wake-up at crossed corners
    the inner nodes saved). The source current still peaks at 1.1 to 1.9 mA
    at wake-up, because the reference amplifier's own first stage recovers
    from its rail for about 0.4 us after the replica drain crosses its level.
+   The run of ``make crossed`` with the clamps then found two more misses,
+   both open and listed in the pending list. At sf, 2.5 V, 0 C the source
+   wakes in 7.31 us, and in 7.43 us without the clamps, so the clamps did
+   not cause it; its settled current is 615.8 uA, 4 uA under the other
+   corners, and the cause was not looked for. At ss, 2.5 V, 0 C with low
+   resistors and capacitors the stability bench finds no operating point
+   (gmin stepping, true gmin stepping and source stepping all fail), so no
+   phase margin is measured there; without the clamps the same run gives
+   59.6 degrees, so the source of the failure is the clamps or their effect
+   on the solver, not yet told apart.

@@ -14,8 +14,8 @@ rclock clock_src clock 1k
 * reset is released in the middle of a low clock half, away from the rising edges at 5u + n * 10u
 vreset reset_src 0 pwl(0 0 22.5u 0 22.505u {vdig})
 rreset reset_src rstn 1k
-* start after the balancing pass that follows reset, also in a low clock half
-vstart start_src 0 pwl(0 0 202.5u 0 202.505u {vdig} 212.5u {vdig} 212.505u 0)
+* start after the balancing pass that follows reset (over by about 80 us), also in a low clock half
+vstart start_src 0 pwl(0 0 102.5u 0 102.505u {vdig} 112.5u {vdig} 112.505u 0)
 rstart start_src start 1k
 
 * codes
@@ -58,6 +58,6 @@ save time v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk
 * ngspice's default tolerance for this long run: at each corner it gave the same balance pulses,
 * and figures within 0.01%, as the sign-off's 1e-4 (design failures log, Simulation time)
 option reltol=1e-3
-tran 0.2u 1.8m 0 0.5u
+tran 0.2u 1.7m 0 0.5u
 write channel.raw v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
 .endc
