@@ -289,8 +289,10 @@ Sign-off over its time budget
    reset, and ends at 1.7 ms (at ss_2v5_0c the same balance pulses and
    figures within 0.01%). The two configurations run side by side.
    The clean-clone CI run of commit 2ac426e, before the 20 ns step, took
-   32.4 minutes: the last pulse benches and the bit-4 fault's linearity runs
-   (4.4 minutes) ran on few cores at the end.
+   32.4 minutes, and that of commit 1ccb4c5 31.1 minutes, still over the
+   30-minute aim: channel_reversed, which signoff starts about 14 minutes
+   in, and the bit-4 fault's linearity runs (4.5 minutes) run on few cores
+   at the end.
 
 Gmin stepping at every DC point
    Every point of the DC sweeps (compliance, linearity, compliance_high) and
@@ -323,9 +325,12 @@ Wake-up at crossed corners
    0.35 us. With low resistors the replica's drain voltage is smaller and
    its gate line has further to go. Each reference amplifier now has a diode
    on the replica drain (a pfet from VDD on the source side, an nfet to
-   ground on the sink side) that holds the drain within about 1.3 V of its
-   rail while the loop is off or slewing, beyond the servo's ready threshold
-   and off at the 0.1 V operating drop. With the wakeup deck as committed,
+   ground on the sink side) that holds the drain near its rail while the
+   loop is off or slewing (1.19 V above ground and 1.37 V below VDD at
+   ss_2v5_0c), beyond the servo's ready threshold and off at the 0.1 V
+   operating drop. The sink gate line then overshot to 1.66 V against its
+   1.37 V level, where it had reached 2.0 V against 1.50 V, and the sink
+   current peaked at 656 uA. With the wakeup deck as committed,
    the wake-up went from 4.95 to 4.61 us at ss_2v5_0c, from 4.72 to 4.27 us
    at tt_3v3_27c and from 4.27 to 3.79 us at ff_4v6_70c, and was 4.73 us at
    ss, 2.5 V, 0 C with low resistors and capacitors (single-bench runs with

@@ -29,9 +29,9 @@ xrz zero n2 GND sky130_fd_pr__res_high_po w=1 l=30
 
 * replica drain clamp: while the loop is off or slewing, the 20 uA reference would pull the replica
 * drain to vdd, and the gate line would run past its level while the replica drags the drain and the
-* servo's input gates back across the supply. The diode holds the drain within about 1.3 V of
-* ground (0.45 V overdrive at 20 uA), above the servo's ready threshold of 0.8 V, and is off by
-* about 0.7 V at the 0.1 V operating drop
+* servo's input gates back across the supply. The diode, sized for about 0.45 V of overdrive at
+* 20 uA, held the drain at 1.19 V at ss_2v5_0c (wake-up scratch run), above the servo's ready
+* threshold of 0.8 V, and is off by about 0.7 V at the 0.1 V operating drop
 xclamp INP INP GND GND sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=1.8 as=1.8 pd=7.2 ps=7.2
 
 * power-down, small switches that only hold nodes at a rail

@@ -27,9 +27,9 @@ xrz zero n2 GND sky130_fd_pr__res_high_po w=1 l=30
 
 * replica drain clamp: while the loop is off or slewing, the 20 uA reference would pull the replica
 * drain to ground, and the gate line would run past its level while the replica drags the drain and
-* the servo's input gates back across the supply. The diode holds the drain within about 1.35 V of
-* vdd (0.4 V overdrive at 20 uA), below the servo's ready threshold of vdd - 0.8 V, and is off by
-* about 0.9 V at the 0.1 V operating drop
+* the servo's input gates back across the supply. The diode, sized for about 0.4 V of overdrive at
+* 20 uA, held the drain 1.37 V below vdd at ss_2v5_0c (wake-up scratch run), below the servo's ready
+* threshold of vdd - 0.8 V, and is off by about 0.9 V at the 0.1 V operating drop
 xclamp INP INP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=6 as=6 pd=21.2 ps=21.2
 
 * power-down, small switches that only hold nodes at a rail

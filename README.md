@@ -45,7 +45,7 @@ Every 1.8 V control line enters through a kit standard cell at VDIG before its l
 
 Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). No figure here comes from a model.
 
-The extracted figures come from `make test` in the clean-clone CI run of commit 2ac426e (2026-12-20, 16:58 to 17:30 UTC, 32.4 minutes on 8 cores, over the 30-minute aim; see below). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4; the failures log (Simulation time) gives what that moved. The pulse deck of that commit took steps of at most 10 ns; the committed deck takes 20 ns. The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC), before the loop release change and the replica drain clamps, and were not run again. Its high-drop and fault items were not run. Each figure is the worst over the corners that its row names.
+The extracted figures come from `make test` in the clean-clone CI run of commit 2ac426e (2026-12-20, 16:58 to 17:30 UTC, 32.4 minutes on 8 cores, over the 30-minute aim). The clean-clone CI run of commit 1ccb4c5, with the pulse deck at 20 ns steps and the shorter channel deck, took 31.1 minutes, still over the aim, and gave the same figures to the digits below except the peak current excess (754 uA at ff). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4; the failures log (Simulation time) gives what that moved. The pulse deck of that commit took steps of at most 10 ns; the committed deck takes 20 ns. The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC), before the loop release change and the replica drain clamps, and were not run again. Its high-drop and fault items were not run. Each figure is the worst over the corners that its row names.
 
 | Row | Limit | Extracted core, worst | Corner | Schematic, worst |
 |---|---|---|---|---|
