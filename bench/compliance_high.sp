@@ -20,8 +20,10 @@ roff off_in off 1k
 xfull elec_snk31 elec_src31 on on on on on pd pdb vdd driver_pair
 xlsb elec_snk1 elec_src1 on off off off off pd pdb vdd driver_pair
 
-* drop swept from 1 V to vdd - 0.2 V: sweep 0 is 1 V, sweep 1 is vdd - 0.2 V
-vsweep sweep 0 0
+* drop ramped from 1 V to vdd - 0.2 V in 1 s: sweep 0 is 1 V, sweep 1 is vdd - 0.2 V; a slow
+* transient rather than a DC sweep, for the reason given in the compliance deck, where the ramp's
+* capacitance current at 1 s is about 0.01 nA
+vsweep sweep 0 pwl(0 0 1 1)
 edrop drop 0 vol='1 + (vdd - 1.2) * v(sweep)'
 esnk31 snk31_in 0 vol='v(drop)'
 vsnk31 snk31_in elec_snk31 0
@@ -33,7 +35,8 @@ esrc1 src1_in 0 vol='vdd - v(drop)'
 vsrc1 elec_src1 src1_in 0
 
 .control
-dc vsweep 0 1 0.1
+* at most 10 ms steps, 100 points or more against the DC sweep's 11
+tran 10m 1 0 10m
 foreach side vsnk31 vsrc31 vsnk1 vsrc1
   let current = i($side)
   let change = 100 * abs(current - current[0]) / abs(current[0])
@@ -42,6 +45,7 @@ foreach side vsnk31 vsrc31 vsnk1 vsrc1
 end
 let current = i(vsnk31)
 let swing = v(drop)
-print swing[0] swing[10] current[0] current[10]
+let last = length(swing) - 1
+print swing[0] swing[last] current[0] current[last]
 .endc
 .end

@@ -296,21 +296,39 @@ Sign-off over its time budget
 
 Gmin stepping at every DC point
    Every point of the DC sweeps (compliance, linearity, compliance_high) and
-   every operating point falls back to dynamic gmin stepping, 600 to 1,200
-   Newton iterations for one point. A deck of the bias block alone, fed by
-   the bench's IBIAS source, does it too, and stops doing it when the
-   power-down switch on the bias input node (``xpd_ncas``, off in operation)
-   is removed; the drivers do it on their own as well, with every
-   power-down switch of the schematic blocks removed. The cause in the
-   drivers is the upper cascode gate driver in each servo, a current-starved
-   inverter whose current sources run into an open switch: a source driver
-   with ideal bias and the servo's schematic stops gmin stepping when the
-   five devices of that driver are removed, and not when its power-down
-   switches or release delay are. Gmin stepping ends at the nominal gmin, so
-   each point is a solution of the same circuit; the cost is run time: the
-   benches that solve operating points take about 100 of the sign-off's 220
-   CPU-minutes. The fix changes a drawn leaf and
-   is not made yet.
+   every operating point falls back to dynamic gmin stepping. In the
+   compliance deck at tt_3v3_27c that is about 1,500 Newton iterations and
+   5.7 s a point, against 30 s to read the deck. Direct iteration fails even
+   from the solution of a point 1 uV away, with itl2 up to 3,000, and with
+   reltol, abstol, vntol, gmin, rshunt (down to 100 MOhm on every node),
+   pivrel, either matrix solver or a resistor across each servo's second
+   stage changed, so the iteration cycles rather than converging slowly.
+   Single operating points and three-point sweeps of that deck, with parts
+   removed or replaced: with both drivers removed, the bias block converges
+   directly (55 iterations); with the sink servo replaced by an ideal
+   amplifier of gain 1e4 to 1e10 closing the same loop, every point
+   converges directly; the servo's first stage with an ideal second stage
+   converges at every point after the first; with KLU, the sink array alone
+   with its gate lines held fails, and converges when either the deselect
+   or the ground-switch pfet stacks of its five bits are removed; swapping a
+   single extracted leaf for its schematic turns the failure on or off with
+   no pattern. An earlier run, with ideal bias and the servo's schematic,
+   had it stop when the servo's upper cascode gate driver was removed; in
+   the full deck with the extracted servo, removing that driver did not stop
+   it. The cause is not found. Gmin stepping ends at the nominal gmin, so
+   each point is a solution of the same circuit; the cost is run time.
+   The compliance and compliance_high decks now ramp the drop in a 1 s
+   transient with steps of at most 10 ms, where each time point converges in
+   about two iterations. The ramp draws the electrode node's capacitance
+   current: at tt_3v3_27c a 0.6 ms ramp read 15 nA below the DC sweep at
+   0.5 V and a 6 ms ramp 1.5 nA, so about 0.01 nA at 1 s. Against the DC
+   sweep, compliance read 6.78e-5 and 3.87e-4% at tt_3v3_27c (6.40e-5 and
+   3.84e-4%) and 5.59e-5 and 0.01071% at ss_2v5_0c (5.23e-5 and 0.01071%);
+   compliance_high read 0.02056, 1.68e-4, 0.0992 and 1.67e-4% at
+   ff_4v6_70c (0.02056, 1.68e-4, 0.0992 and 1.46e-4%). A compliance run took
+   59 s instead of 460 to 520 s, a compliance_high run 72 s instead of about
+   200 s. Linearity, stability and iq still pay for gmin stepping at their
+   operating points.
 
 Wake-up at crossed corners
    Runs of each block's shortest bench at crossed corners (``make crossed``)
