@@ -355,13 +355,34 @@ Wake-up at crossed corners
    the inner nodes saved). The source current still peaks at 1.1 to 1.9 mA
    at wake-up, because the reference amplifier's own first stage recovers
    from its rail for about 0.4 us after the replica drain crosses its level.
-   The run of ``make crossed`` with the clamps then found two more misses,
-   both open and listed in the pending list. At sf, 2.5 V, 0 C the source
-   wakes in 7.31 us, and in 7.43 us without the clamps, so the clamps did
-   not cause it; its settled current is 615.8 uA, 4 uA under the other
-   corners, and the cause was not looked for. At ss, 2.5 V, 0 C with low
-   resistors and capacitors the stability bench finds no operating point
-   (gmin stepping, true gmin stepping and source stepping all fail), so no
-   phase margin is measured there; without the clamps the same run gives
-   59.6 degrees, so the source of the failure is the clamps or their effect
-   on the solver, not yet told apart.
+   The run of ``make crossed`` with the clamps then found two more misses.
+   At sf, 2.5 V, 0 C the source wakes in 7.31 us, and in 7.43 us without
+   the clamps, so the clamps did not cause it; its settled current is
+   615.8 uA, 4 uA under the other corners. A wake-up run there with the
+   source's inner nodes saved, and an operating point of the compliance
+   deck, show the cause: the source servo's input pair has its gates at the
+   replica drain, 125 mV below VDD, and its pfet loads take 1.34 V, so its
+   drains sit only 30 mV above its common source (1.158 against 1.128 V).
+   The input devices are in triode, the servo's gain and bandwidth fall, its
+   offset is 0.97 mV (0.1 mV at ss_2v5_0c), and after the gate line's
+   undershoot the common drain settles with a time constant of about 0.9 us
+   instead of following the gate line. At the locked ss_2v5_0c the same
+   devices have 79 mV. The mend is more headroom in the source servo's
+   first stage (loads of lower vsg, with the second stage kept at their
+   density), a change to a drawn leaf that is not made yet; the row stays
+   listed. At ss, 2.5 V, 0 C with low resistors and capacitors the
+   stability bench found no operating point (gmin stepping, true gmin
+   stepping and source stepping all failed), and ngspice's transient
+   fallback stopped after 10 us with the electrodes still far from the
+   levels that the bench holds through 1 H, so no loop crossed unity gain.
+   With starting guesses for the replica drains, common drains, gate lines
+   and cascode gates near their working levels (``.nodeset`` in a scratch
+   copy of the stability deck), true gmin or source stepping found the
+   operating point there, and the driver phase margin was 59.6 degrees
+   (readout 88.0 degrees), as it was without the clamps. The same guesses
+   gave the same nine margins at tt_3v3_27c, but at ss_2v5_0c they sent four
+   of the nine operating points to the transient fallback: one driver
+   margin moved by 0.3 degrees, the readout loop found no unity-gain
+   crossing, and the run took 10.6 minutes against about 4. They were not
+   kept, and the row stays listed. The stability bench falls back to true
+   gmin or source stepping at tt_3v3_27c and ss_2v5_0c too.
