@@ -203,8 +203,8 @@ Crossed corners and sign-off time
 
 Each block's shortest bench was run once at eight crossed corners of the
 specification's ranges (``crossed/crossed.toml``), and the clean-clone CI
-time was measured against its 30-minute aim. Findings 18 and 19 held; 19 is
-only partly fixed.
+time was measured against its 30-minute aim. Findings 18 to 20 held; 19 is
+only partly fixed and 20 is not fixed.
 
 .. list-table::
    :header-rows: 1
@@ -223,7 +223,9 @@ only partly fixed.
      - KLU in place of ngspice's default solver; ngspice's default reltol in
        the four long transients, checked against 1e-4 at every corner of the
        channel; idle stretches trimmed from the pulse, wakeup and iq decks;
-       the two configurations run side by side.
+       the two configurations run side by side; the compliance and
+       compliance_high sweeps as 1 s ramps in a transient, where ngspice
+       fell back to gmin stepping at every point of the DC sweep.
      - the clean-clone CI time in the README
    * - 19
      - The source side wakes in 5.28 us at ss, 2.5 V, 70 C and in 5.61 us at
@@ -233,8 +235,18 @@ only partly fixed.
      - high
      - A diode on each replica drain holds it within about 1.3 V of its
        rail while its loop is off or slewing; the source then woke in
-       4.73 us at that corner. Still open and listed: the source wakes in
-       7.31 us at sf, 2.5 V, 0 C (7.43 us without the clamps), and the
-       stability bench finds no operating point at ss, 2.5 V, 0 C with low
-       resistors and capacitors since the clamps.
+       4.73 us at that corner. The stability bench then found no operating
+       point at ss, 2.5 V, 0 C with low resistors and capacitors; still open
+       and listed.
      - ``make crossed`` (``doc/crossed_corners.csv``)
+   * - 20
+     - The source wakes in 7.31 us at sf, 2.5 V, 0 C and settles at
+       615.8 uA: the source servo's input pair, with its gates 125 mV below
+       VDD and pfet loads taking 1.34 V, has 30 mV of drain-source voltage
+       and runs in triode (79 mV at the locked ss_2v5_0c).
+     - high
+     - None yet: the fix is more headroom in the drawn source servo's first
+       stage (loads of lower vsg, the second stage kept at their density).
+       Open and listed.
+     - ``make crossed`` (``doc/crossed_corners.csv``) and the wake-up run
+       with inner nodes in the design failures log
