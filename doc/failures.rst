@@ -292,7 +292,9 @@ Sign-off over its time budget
    32.4 minutes, and that of commit 1ccb4c5 31.1 minutes, still over the
    30-minute aim: channel_reversed, which signoff starts about 14 minutes
    in, and the bit-4 fault's linearity runs (4.5 minutes) run on few cores
-   at the end.
+   at the end. With the compliance ramps of the next entry, the clean-clone
+   CI run of commit 36d63a8 took 26.1 minutes; channel_reversed started
+   10 minutes in.
 
 Gmin stepping at every DC point
    Every point of the DC sweeps (compliance, linearity, compliance_high) and

@@ -45,7 +45,7 @@ Every 1.8 V control line enters through a kit standard cell at VDIG before its l
 
 Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). No figure here comes from a model.
 
-The extracted figures come from `make test` in the clean-clone CI run of commit 2ac426e (2026-12-20, 16:58 to 17:30 UTC, 32.4 minutes on 8 cores, over the 30-minute aim). The clean-clone CI run of commit 1ccb4c5, with the pulse deck at 20 ns steps and the shorter channel deck, took 31.1 minutes, still over the aim, and gave the same figures to the digits below except the peak current excess (754 uA at ff). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4; the failures log (Simulation time) gives what that moved. The pulse deck of that commit took steps of at most 10 ns; the committed deck takes 20 ns. The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC), before the loop release change and the replica drain clamps, and were not run again. Its high-drop and fault items were not run. Each figure is the worst over the corners that its row names.
+The extracted figures come from `make test` in the clean-clone CI run of commit 36d63a8 (2026-12-20, 21:11 to 21:37 UTC, 26.1 minutes on 8 cores, within the 30-minute aim; three other jobs started on the machine in its last six minutes). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4, and the two compliance rows ramp the driver drop in a 1 s transient instead of sweeping it; the failures log (Simulation time) gives what each of these moved. The earlier clean-clone runs of commits 2ac426e (32.4 minutes) and 1ccb4c5 (31.1 minutes) gave the same figures to the digits below, except the peak current excess (750 uA at ff with the pulse deck's earlier 10 ns steps). The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC), before the loop release change and the replica drain clamps, and were not run again. Its high-drop and fault items were not run. Each figure is the worst over the corners that its row names.
 
 | Row | Limit | Extracted core, worst | Corner | Schematic, worst |
 |---|---|---|---|---|
@@ -60,7 +60,7 @@ The extracted figures come from `make test` in the clean-clone CI run of commit 
 | residual 1 ms after the anodic phase, codes 28 and 18 | within 60 mV | -34.25 mV | ss | -34.52 mV |
 | residual, codes 18 and 28 (project row) | within 60 mV | 32.45 mV | tt only | 32.26 mV |
 | balance pulse charge (project row) | 3.8 to 4.2 nC | 4.56 nC, not met | ss | 4.53 nC, not met |
-| peak current excess at a pulse start and end, codes 1, 18, 31 (project row) | at most 60 uA | 750 uA, not met | ff | 723 uA, not met |
+| peak current excess at a pulse start and end, codes 1, 18, 31 (project row) | at most 60 uA | 754 uA, not met | ff | 723 uA, not met |
 | wake-up to 2% of full scale | at most 5 us | 4.61 us | ss | 4.80 us |
 | quiescent current, active, from VDD, VDIG and the IBIAS pin | at most 250 uA | 241.0 uA | tt only | 241.2 uA |
 | supply current in power-down, IBIAS pin included | at most 1 uA | 0.026 uA | ff only | 0.026 uA |
