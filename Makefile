@@ -3,7 +3,7 @@ COSIM := $(BUILD)/cosim
 RTL := rtl/minstim_ctrl.sv
 COSIM_RTL := rtl/minstim_ctrl_cosim.sv $(RTL)
 
-.PHONY: all channel test measure-test logic cosim synth core-plot crossed clean
+.PHONY: all channel test measure-test logic cosim synth flow core-plot crossed clean
 
 CONFIG := signoff/minstim.toml
 CONFIGS := signoff/core.toml signoff/minstim.toml
@@ -51,6 +51,10 @@ SYNTH_SCRIPT := read_slang $(RTL); synth -top minstim_ctrl; check -assert; \
 synth:
 	mkdir -p $(BUILD)/synth
 	yosys -q -l $(BUILD)/synth/yosys.log -p '$(SYNTH_SCRIPT)'
+
+# the controller through the stock OpenROAD flow, as its sign-off bench runs it; output in build/flow
+flow:
+	tclsh flow/run.tcl
 
 # drawn leaves of the core, one Magic script each
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

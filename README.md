@@ -70,6 +70,7 @@ The extracted figures come from `make test` in the clean-clone CI run of commit 
 | readout settling to 1% (project row) | at most 5 us | 3.78 us | ff | 3.78 us |
 | readout phase margin in the connect phase (project row) | at least 60 deg | 88.40 deg | ff | 88.40 deg |
 | controller bench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, no corner | |
+| controller through the OpenROAD flow: routing violations, setup and hold slack | 0, at least 0 ns, at least 0 ns | 0, 4996.5 ns, 0.205 ns | flow's slow and fast Liberty corners | |
 
 The readout, its comparators and the bias block are not drawn, so their rows see the extracted core only through the electrode and the bias lines.
 
@@ -95,11 +96,11 @@ The channel bench runs the whole channel, with the controller in d_cosim and the
 
 Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout and wakeup benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted. Its first run found the source side waking in 5.28 and 5.61 us at the two slow crossings at 2.5 V; the replica drain clamps mended those. The run of commit 9db0ccd, with the clamps, met every row at every crossing except two. The source wakes in 7.31 us at sf, 2.5 V, 0 C (7.43 us without the clamps), because the source servo's input pair runs in triode there; it is open in `signoff/pending` with its cause. The stability bench finds no operating point at ss, 2.5 V, 0 C with low resistors and capacitors; starting guesses in a scratch copy of the deck gave 59.6 degrees there but disturbed the operating points at the locked ss_2v5_0c, so that row is open in `signoff/pending` too. `doc/crossed_corners.csv` holds the figures of that run.
 
-Open, and listed in `signoff/pending` with its reason: the peak current excess at pulse starts (codes 18 and 31 overshoot by 0.3 to 0.75 mA), the balance pulse charge at ss_2v5_0c, the Verilog-A model (model agreement and the efficiency stretch row), the OpenROAD flow of the controller (routing, setup and hold rows), the datasheet and the model fault.
+Open, and listed in `signoff/pending` with its reason: the peak current excess at pulse starts (codes 18 and 31 overshoot by 0.3 to 0.75 mA), the balance pulse charge at ss_2v5_0c, the Verilog-A model (model agreement and the efficiency stretch row), the datasheet and the model fault.
 
 ## Tools
 
-The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, Magic with the kit's rc file, netgen, KLayout, tclsh with tcltest, and `signoff`, the project's tested sign-off command. `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its full-scale row), and `signoff run signoff/minstim.toml` judges every row of the specification at its corners, with the core simulated from its extracted layout. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, each with its reason.
+The project needs ngspice with d_cosim, Verilator, Icarus Verilog, Yosys, the stock OpenROAD flow (OpenROAD-flow-scripts, found through `FLOW_HOME` or in `/opt/orfs/flow`), Magic with the kit's rc file, netgen, KLayout, tclsh with tcltest, and `signoff`, the project's tested sign-off command. `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its full-scale row), and `signoff run signoff/minstim.toml` judges every row of the specification at its corners, with the core simulated from its extracted layout. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, each with its reason.
 
 ## Use
 
@@ -110,6 +111,7 @@ On a fresh machine with the tools above:
 | `make` | builds the controller library for d_cosim and runs the whole channel at tt_3v3_27c, printing its imbalance, residual, delivered charges and balance pulses |
 | `make layout` | draws the four core leaves with Magic into `build/layout/` and prints their areas |
 | `make test` | builds everything, runs the Tcl measurement tests, the controller's Icarus benches and its synthesis with a latch check, then `signoff run` whole on `signoff/core.toml` and `signoff/minstim.toml`, and prints `signoff/pending` |
+| `make flow` | takes the controller through the stock OpenROAD flow on sky130hd (`flow/`) into `build/flow/` and prints its routing violations, worst setup and hold slack over the slow and fast corners, cell count and core area, as its sign-off bench does |
 | `make core-plot` | redraws `doc/core_layout.png` from the built layout with KLayout in batch (`$PYTHON_EXE`) |
 | `make crossed` | outside CI: runs the fullscale, stability, readout and wakeup benches once at eight crossed corners (`crossed/crossed.toml`) and writes `doc/crossed_corners.csv` |
 
@@ -126,6 +128,7 @@ CI runs `.ci/run`, which installs its Debian packages and then runs `make test`.
 | `bench/` | ngspice testbenches, one for each bench of the configurations |
 | `tcl/` | measurement helpers (raw-file reader, charge, averaged current, DNL and INL, settling, mismatch) and the scripts that print each bench's figures |
 | `tests/` | tcltest cases for the helpers, their input files in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `flow/` | the OpenROAD flow's configuration and constraints for the controller, and the script that runs it and reads its reports |
 | `signoff/` | the configurations of the channel and of the drawn core, their locked limits and the pending list |
 | `crossed/` | the crossed-corner configuration, which adds corners to the channel's, and the script that tabulates its run |
 | `doc/` | the design review table, the log of design failures, the picture of the drawn core and the crossed-corner figures |
