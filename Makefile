@@ -3,7 +3,7 @@ COSIM := $(BUILD)/cosim
 RTL := rtl/minstim_ctrl.sv
 COSIM_RTL := rtl/minstim_ctrl_cosim.sv $(RTL)
 
-.PHONY: all channel test measure-test logic cosim synth flow core-plot crossed clean
+.PHONY: all channel test measure-test logic cosim model synth flow core-plot crossed clean
 
 CONFIG := signoff/minstim.toml
 CONFIGS := signoff/core.toml signoff/minstim.toml
@@ -11,12 +11,12 @@ CONFIGS := signoff/core.toml signoff/minstim.toml
 all: channel
 
 # the whole channel at the typical corner
-channel: cosim layout
+channel: cosim model layout
 	signoff sim $(CONFIG) channel --corner tt_3v3_27c
 
 # every test, then sign-off of every configuration; the pending list is printed either way
 # the configurations run side by side, each into its own log, which is printed once it ends
-test: cosim layout measure-test logic synth
+test: cosim model layout measure-test logic synth
 	mkdir -p $(BUILD)/logs
 	status=0; pids=""; for config in $(CONFIGS); do \
 		signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
@@ -44,6 +44,13 @@ $(COSIM)/minstim_ctrl_cosim.so: $(COSIM_RTL)
 		|| { cat vlnggen.log; exit 1; }
 	test -f $(COSIM)/.so || { cat $(COSIM)/vlnggen.log; exit 1; }
 	mv $(COSIM)/.so $@
+
+# the output stage's Verilog-A model, loaded by every simulation of the channel's configuration
+model: $(BUILD)/model/minstim_driver.osdi
+
+$(BUILD)/model/minstim_driver.osdi: model/minstim_driver.va
+	mkdir -p $(BUILD)/model
+	openvaf $< -o $@
 
 SYNTH_SCRIPT := read_slang $(RTL); synth -top minstim_ctrl; check -assert; \
 	select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*; stat
@@ -82,7 +89,7 @@ core-plot: layout
 CROSSED_CORNERS := ss_4v6_0c,ss_2v5_70c,ff_2v5_70c,ff_2v5_0c,ss_2v5_0c_rc_low,ff_4v6_70c_rc_high,sf_2v5_0c,fs_2v5_70c
 CROSSED_BENCHES := fullscale stability readout wakeup
 
-crossed: cosim layout
+crossed: cosim model layout
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 		--out $(BUILD)/crossed > $(BUILD)/crossed.log 2>&1; status=$$?; cat $(BUILD)/crossed.log; \
 		tclsh crossed/table.tcl $(BUILD)/crossed/spec/values.csv > doc/crossed_corners.csv || exit 1; \
