@@ -240,6 +240,17 @@ Level shifter power-up at ss
    ss, 2.5 V, 0 C. It now has 50 fF of capacitive asymmetry, a wider pull-up
    on one side and a stronger keeper.
 
+Efficiency below its stretch figure
+   The model gives 39.47 to 39.55% at full scale and 2.5 V at the three
+   corners (model bench, ``signoff sim`` on the commit that added it),
+   against the stretch figure of 40%. The load takes about 0.17 uJ in a
+   200 us phase at 620 uA, while VDD and VDIG supply 0.31 uJ of output
+   current and about 0.12 uJ of quiescent current (236 uA at 2.5 V). The
+   readout and the window comparators stay biased through the phases,
+   although they idle while the drivers run. Powering them down during the
+   phases is the next step; their share of the 236 uA was not measured, and
+   the change is not made.
+
 Logic
 -----
 
