@@ -3,7 +3,7 @@ COSIM := $(BUILD)/cosim
 RTL := rtl/minstim_ctrl.sv
 COSIM_RTL := rtl/minstim_ctrl_cosim.sv $(RTL)
 
-.PHONY: all channel test measure-test logic cosim model synth flow core-plot crossed clean
+.PHONY: all channel test measure-test logic cosim model synth flow core-plot crossed sweeps datasheet clean
 
 CONFIG := signoff/minstim.toml
 CONFIGS := signoff/core.toml signoff/minstim.toml
@@ -94,6 +94,19 @@ crossed: cosim model layout
 		--out $(BUILD)/crossed > $(BUILD)/crossed.log 2>&1; status=$$?; cat $(BUILD)/crossed.log; \
 		tclsh crossed/table.tcl $(BUILD)/crossed/spec/values.csv > doc/crossed_corners.csv || exit 1; \
 		exit $$status
+
+# the model bench at the three corners, outside CI; its full-scale curves and efficiency table go
+# to doc/model_sweeps.csv, which this target generates and doc/plot.sh draws
+SWEEP_CORNERS := tt_3v3_27c,ss_2v5_0c,ff_4v6_70c
+
+sweeps: cosim model layout
+	rm -rf $(BUILD)/sweeps
+	signoff sim $(CONFIG) model --corner $(SWEEP_CORNERS) --out $(BUILD)/sweeps
+	tclsh doc/sweeps.tcl $(BUILD)/sweeps doc/model_sweeps.csv
+
+# the curves of doc/datasheet.rst, from the last sign-off run of the channel and doc/model_sweeps.csv
+datasheet:
+	doc/plot.sh $(BUILD)/signoff/minstim doc/model_sweeps.csv
 
 clean:
 	rm -rf $(BUILD)

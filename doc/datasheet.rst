@@ -1,0 +1,852 @@
+Minstim current-stimulator channel
+==================================
+
+Minstim is one bipolar current-stimulator channel for a head-mounted,
+inductively powered deep-brain-stimulation implant, built as a hard macro in
+SKY130. It drives a stimulation electrode (ELEC) against a return electrode
+(RET) with biphasic, cathodic-first pulses of 0 to 620 uA in 20 uA steps, from
+an adaptive supply of 2.5 to 4.6 V, and then balances the residual charge on
+the electrode actively. There is no trim, so every error quoted below is
+untrimmed.
+
+The output stage is a triode servo. Each side has a 5-bit binary-weighted array
+of g5v0d10v5 devices at the electrode, every unit in triode at 100 mV
+drain-source voltage, with no mirror after a DAC. A reference amplifier holds a
+replica unit at 100 mV while it carries the 20 uA reference, and a servo
+amplifier drives a regulating cascode so that the common drain of the array
+follows the drain of the replica. The headroom of a driver is therefore 100 mV
+plus one cascode. Source and sink current must match, because any difference
+between the cathodic and anodic charge stays in the tissue.
+
+A synthesisable SystemVerilog controller (``rtl/minstim_ctrl.sv``) sequences
+the pulse, reads the electrode through a readout amplifier and a ±50 mV window
+comparator, and issues small balance pulses of opposite polarity until the
+electrode capacitor is inside the window. In simulation it runs inside ngspice
+through d_cosim with Verilator. Through the stock OpenROAD flow on sky130hd it
+places as 446 cells in a core of 7,253 um2.
+
+Block diagram
+-------------
+
+::
+
+    IBIAS ──> bias ──┬─ IREF_SNK, VREF_SNK ─────────────┐           ┌──────────── VDD
+                     ├─ IREF_SRC, VREF_SRC ───────────┐ │           │ return_switch
+                     └─ VCM, VTH_HI, VTH_LO, IB lines │ │           └──┬──── VDD/GND ──> RET
+                                                      v v              │
+    CLK  ─┐      ┌─ src_code[4:0] ─ ls_up x5 ─> source_driver ─┐       │  2 kOhm + 500 nF
+    RSTN ─┤ ctrl ├─ snk_code[4:0] ─ ls_up x5 ─> sink_driver ───┴─ ELEC ┴── (bench load)
+    START─┤ (SV, ├─ ret_vdd, ret_gnd ── ls_up ─> return_switch          │
+    CODES─┤ d_   ├─ rdo_conn, rdo_rst ─ ls_up ─> readout <──────────────┘
+          │cosim)├─ pd ─────────────── ls_up ─> every analog block    │ VRO
+          │      ├─ cmp_strobe ─────── ls_up ─> window comparator      │
+          │      <─ cmp_hi, cmp_lo ── ls_down <─ 2 x latch_comp <──────┘
+          └──────┘
+    core (drawn) = source_driver + sink_driver, without the reference amplifiers
+    driver = triode array with replica and two cascodes + servo amplifier + reference amplifier
+
+Every 1.8 V control line enters the macro through a kit standard cell at VDIG
+and then a level shifter to VDD. The comparator outputs return through a
+VDD-to-VDIG shifter and a kit inverter.
+
+The drawn core contains the two arrays and the two servo amplifiers. It passes
+DRC in KLayout and Magic and LVS in netgen, and is simulated from its Magic
+extraction (capacitance only).
+
+.. image:: core_layout.png
+   :alt: layout of the four drawn core leaves
+
+.. list-table:: Drawn core leaves
+   :header-rows: 1
+
+   * - Leaf
+     - Area
+   * - sink_array
+     - 28,428 um2
+   * - source_array
+     - 28,629 um2
+   * - servo_amp_sink
+     - 34,420 um2
+   * - servo_amp_source
+     - 27,474 um2
+
+Pins
+----
+
+The channel, controller included, has the following ports.
+
+.. list-table:: Channel ports
+   :header-rows: 1
+   :widths: 24 12 10 54
+
+   * - Port
+     - Domain
+     - Direction
+     - Function
+   * - VDD, GND
+     - 2.5 to 4.6 V
+     - supply
+     - stimulator supply and ground
+   * - VDIG
+     - 1.8 V
+     - supply
+     - logic and level-shifter supply
+   * - IBIAS
+     - VDD
+     - input
+     - 10 uA bias current into the pin
+   * - CLK
+     - VDIG
+     - input
+     - 100 kHz clock
+   * - RSTN
+     - VDIG
+     - input
+     - asynchronous reset, active low
+   * - START
+     - VDIG
+     - input
+     - a rising edge starts one biphasic pulse and its balancing
+   * - CODE_CATH[4:0], CODE_ANOD[4:0]
+     - VDIG
+     - input
+     - cathodic and anodic amplitudes in LSB (20 uA)
+   * - ELEC, RET
+     - analog
+     - inout
+     - stimulation and return electrodes
+   * - BUSY
+     - VDIG
+     - output
+     - pulse or balancing in progress
+   * - BAL_FAIL
+     - VDIG
+     - output
+     - balancing gave up, held until reset
+
+The analog macro is the subcircuit ``minstim`` in ``spice/minstim.spice``. Its
+pins, in the order of the subcircuit, connect to the controller as follows.
+
+.. list-table:: Pins of the analog macro
+   :header-rows: 1
+   :widths: 26 12 10 52
+
+   * - Pin
+     - Domain
+     - Direction
+     - Function
+   * - ELEC, RET
+     - analog
+     - inout
+     - stimulation and return electrodes
+   * - IBIAS
+     - VDD
+     - input
+     - bias current
+   * - PD
+     - VDIG
+     - input
+     - power-down, from ``pd``
+   * - SNK0 to SNK4
+     - VDIG
+     - input
+     - sink array bits, from ``snk_code``
+   * - SRC0 to SRC4
+     - VDIG
+     - input
+     - source array bits, from ``src_code``
+   * - RET_VDD, RET_GND
+     - VDIG
+     - input
+     - tie RET to VDD or to GND, from ``ret_vdd`` and ``ret_gnd``
+   * - RDO_RST, RDO_CONN
+     - VDIG
+     - input
+     - readout reset and connection to ELEC
+   * - CMP_STROBE
+     - VDIG
+     - input
+     - strobe of both latched comparators
+   * - CMP_HI, CMP_LO
+     - VDIG
+     - output
+     - ELEC more than 50 mV above or below RET at the last strobe
+   * - VDIG, VDD, GND
+     - supply
+     - supply
+     - logic supply, stimulator supply, ground
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 2.5 V
+     - 3.3 V
+     - 4.6 V
+   * - Logic supply VDIG
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Bias current into IBIAS
+     -
+     - 10 uA
+     -
+   * - CLK frequency
+     -
+     - 100 kHz
+     -
+   * - Electrode load
+     -
+     - 2 kOhm in series with 500 nF
+     -
+
+In every testbench IBIAS comes from a cascoded pfet mirror on VDD, so the pin
+sees a real compliance, and the logic inputs arrive at VDIG through 1 kOhm with
+5 ns edges. The macro is signed off at three corners, each with the PDK
+resistor and capacitor corner shown.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - R and C
+     - VDIG
+   * - tt_3v3_27c
+     - tt
+     - 3.3 V
+     - 27 C
+     - typical
+     - 1.8 V
+   * - ss_2v5_0c
+     - ss
+     - 2.5 V
+     - 0 C
+     - high
+     - 1.62 V
+   * - ff_4v6_70c
+     - ff
+     - 4.6 V
+     - 70 C
+     - low
+     - 1.98 V
+
+Electrical characteristics
+--------------------------
+
+Each row below is a row of ``signoff/minstim.limits.toml`` or
+``signoff/core.limits.toml``, followed by the rows that the project adds in
+``signoff/minstim.toml``. The worst figure is taken over the corners that the
+row names. Two figures are given where a row has both a lower and an upper
+limit.
+
+A figure marked *extracted core* comes from a simulation in which the four
+drawn core leaves are simulated from their Magic extraction and every other
+block from its schematic, with junction areas and wire-load estimates. The
+sign-off table of run 36d63a8 lists these rows as met on the schematic and
+notes that the blocks outside the core are simulated from their SPICE
+netlists. The rows marked *model* come from the model bench, which fits the
+Verilog-A model of the output stage to transistor simulations of both drivers
+at each corner (see `Output stage model`_).
+
+Run 36d63a8 is ``make test`` in the clean-clone CI run of commit 36d63a8.
+The model rows come from ``make sweeps`` on commit 78c9218, which runs the
+model bench at the three corners, and the flow rows from
+``signoff sim signoff/minstim.toml flow`` on commit 808ddae.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+   :widths: 14 34 12 16 10 14
+
+   * - Row
+     - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source, run
+   * - fullscale
+     - full-scale current, code 31, each polarity, 1 V driver drop
+     - 589 to 651 uA
+     - 619.45 to 621.64 uA
+     - ss, ff
+     - extracted core, 36d63a8
+   * - fullscale (core)
+     - the same row in ``signoff/core.toml``, on the drawn core alone
+     - 589 to 651 uA
+     - 619.45 to 621.64 uA
+     - ss, ff
+     - extracted core, 36d63a8
+   * - compliance
+     - full-scale current change as the driver drop falls from 1 V to 0.4 V
+     - at most 2%
+     - 0.0107%
+     - ss
+     - extracted core, 36d63a8
+   * - mismatch
+     - source minus sink full-scale current over their mean, mean and 3 sigma
+       of 30 mismatch samples
+     - -3 to 3%
+     - -2.15%
+     - ff
+     - extracted core, 36d63a8
+   * - dnl
+     - largest DNL of each polarity, LSB = I(31)/31
+     - at most 0.5 LSB
+     - 0.0016 LSB
+     - ss
+     - extracted core, 36d63a8
+   * - inl
+     - largest INL of each polarity, against the line through zero and I(31)
+     - at most 1 LSB
+     - 0.0074 LSB
+     - ss
+     - extracted core, 36d63a8
+   * - imbalance_tt
+     - electrode capacitor voltage at the end of the anodic phase, cathodic
+       code 28, anodic code 18
+     - 70 to 90 mV
+     - 79.90 mV
+     - tt only
+     - extracted core, 36d63a8
+   * - residual_tt
+     - electrode capacitor voltage 1 ms after the anodic phase, codes 28 and
+       18, typical corner
+     - -60 to 60 mV
+     - -31.20 mV
+     - tt only
+     - extracted core, 36d63a8
+   * - residual
+     - the same at every corner
+     - -60 to 60 mV
+     - -34.25 mV
+     - ss
+     - extracted core, 36d63a8
+   * - wakeup
+     - power-down release to full-scale current within 2% of its final value
+     - at most 5 us
+     - 4.61 us
+     - ss
+     - extracted core, 36d63a8
+   * - iq_active
+     - quiescent current, active and idle, from VDD, VDIG and the IBIAS pin
+     - at most 250 uA
+     - 241.0 uA
+     - tt only
+     - extracted core, 36d63a8
+   * - iq_powerdown
+     - supply current in power-down, IBIAS pin included
+     - at most 1 uA
+     - 0.026 uA
+     - ff only
+     - extracted core, 36d63a8
+   * - driver_stability
+     - phase margin of every driver loop at codes 1 and 31
+     - at least 45 deg
+     - 55.4 deg
+     - ff
+     - extracted core, 36d63a8
+   * - readout_stability
+     - phase margin of the readout amplifier in its feedback configuration
+     - at least 45 deg
+     - 88.07 deg
+     - ff
+     - extracted core, 36d63a8
+   * - model_agreement
+     - full-scale current of the model against the transistors, driver drops
+       of 0.3 to 1.2 V
+     - at most 2%
+     - 0.099% (source)
+     - ss
+     - model, make sweeps
+   * - efficiency
+     - stimulation efficiency at full scale and 2.5 V (stretch row)
+     - at least 40%
+     - 39.47%, not met
+     - ff
+     - model, make sweeps
+   * - logic_bench
+     - failed checks of the controller's self-checking bench
+     - 0
+     - 0
+     - no corner
+     - Icarus, 36d63a8
+   * - logic_reset
+     - controller outputs unknown after reset
+     - 0
+     - 0
+     - no corner
+     - Icarus, 36d63a8
+   * - flow_route
+     - violations after detailed routing of the controller
+     - 0
+     - 0
+     - no corner
+     - OpenROAD flow, 808ddae
+   * - flow_setup
+     - worst setup slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 4996.5 ns
+     - no corner
+     - OpenROAD flow, 808ddae
+   * - flow_hold
+     - worst hold slack, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 0.205 ns
+     - no corner
+     - OpenROAD flow, 808ddae
+
+.. list-table:: Rows of the project
+   :header-rows: 1
+   :widths: 14 34 12 16 10 14
+
+   * - Row
+     - Parameter
+     - Limit
+     - Worst
+     - Corner
+     - Source, run
+   * - compliance_high
+     - current change from 1 V driver drop up to VDD - 0.2 V, codes 1 and 31
+     - at most 2%
+     - 0.099%
+     - ff
+     - extracted core, 36d63a8
+   * - channel_reversed
+     - electrode capacitor voltage 1 ms after the anodic phase, cathodic code
+       18, anodic code 28
+     - -60 to 60 mV
+     - 32.45 mV
+     - tt only
+     - extracted core, 36d63a8
+   * - balance_charge
+     - charge of each balance pulse, tail included
+     - 3.8 to 4.2 nC
+     - 4.56 nC, not met
+     - ss
+     - extracted core, 36d63a8
+   * - peak_excess
+     - peak electrode current less the settled current over a 20 us pulse and
+       its end, codes 1, 18 and 31 of each polarity
+     - at most 60 uA
+     - 754.08 uA, not met
+     - ff
+     - extracted core, 36d63a8
+   * - readout_gain
+     - VRO minus VCM over the electrode voltage
+     - 1.9 to 2.1
+     - 1.975 to 2.021
+     - ff
+     - extracted core, 36d63a8
+   * - readout_settling
+     - connect edge to VRO within 1% of its step
+     - at most 5 us
+     - 3.78 us
+     - ff
+     - extracted core, 36d63a8
+   * - readout_pm
+     - phase margin of rdo_ota in the connect phase
+     - at least 60 deg
+     - 88.40 deg
+     - ff
+     - extracted core, 36d63a8
+
+The channel bench runs the whole channel with the controller in d_cosim
+through one biphasic pulse and its balancing.
+
+.. list-table:: Pulse and balancing, run 36d63a8
+   :header-rows: 1
+
+   * - Corner
+     - Cathodic charge
+     - Anodic charge
+     - Imbalance
+     - Balance pulses
+     - Balance pulse charge
+     - Residual
+   * - tt_3v3_27c
+     - 112.01 nC
+     - 72.07 nC
+     - 79.90 mV
+     - 6
+     - 4.02 to 4.07 nC
+     - -31.20 mV
+   * - ss_2v5_0c
+     - 111.87 nC
+     - 72.50 nC
+     - 78.76 mV
+     - 5
+     - 4.02 to 4.56 nC
+     - -34.25 mV
+   * - ff_4v6_70c
+     - 112.32 nC
+     - 72.13 nC
+     - 80.39 mV
+     - 6
+     - 4.02 to 4.07 nC
+     - -31.61 mV
+   * - tt_3v3_27c, codes 18 and 28
+     - 72.03 nC
+     - 112.08 nC
+     - 80.09 mV
+     - 6
+     - 3.96 to 4.01 nC
+     - 32.45 mV
+
+Typical curves
+--------------
+
+The curves are generated by ``doc/plot.sh``. The first three come from the
+raw files of the clean-clone CI run of commit 36d63a8, with the core
+extracted. DNL and INL are drawn in milli-LSB, each side against its own line
+through zero and code 31.
+
+.. image:: linearity.png
+   :alt: DNL and INL against code, both polarities, three corners
+
+The channel waveform shows the cathodic phase at code 28, the anodic phase at
+code 18 and the balance pulses that follow. The spike at the start of each
+pulse is the peak current excess of the open ``peak_excess`` row.
+
+.. image:: channel.png
+   :alt: electrode current and capacitor voltage through one pulse and its balancing
+
+The wake-up bench releases power-down with code 31 already applied, first on
+the sink and then on the source side. The current overshoots full scale before
+it settles, with a peak of 1.95 mA from the source at ff_4v6_70c in the 36d63a8
+run.
+
+.. image:: wakeup.png
+   :alt: electrode current after power-down release, sink and source
+
+Full scale against driver drop and the model's efficiency come from
+``make sweeps``, which runs the model bench at the three corners and collects
+its curves in ``doc/model_sweeps.csv``. The two figures below come from
+``make sweeps`` on commit 78c9218, run on 20 December 2026 at 22:16 UTC with
+the core extracted. The solid curves
+are the code-31 ramps of both drivers with the bias block at the corner's
+supply, and the dashed curves are the fitted model over 0.3 to 1.2 V. The lower
+panels give the model less the transistors as a share of the transistors' full
+scale at 1 V, which is the figure of the ``model_agreement`` row.
+
+.. image:: drop.png
+   :alt: full-scale current against driver drop, transistors and model, both polarities, three corners
+
+Efficiency is the energy delivered into 2 kOhm and 500 nF during one 200 us
+phase from an uncharged capacitor, over the energy drawn from VDD, VDIG and
+the IBIAS pin. The corners differ by less than 0.1 point, so their curves lie
+on top of each other.
+
+.. image:: efficiency.png
+   :alt: model efficiency against code at 2.5 V and against supply at code 31
+
+Output stage model
+------------------
+
+The Verilog-A module ``minstim_driver`` (``model/minstim_driver.va``) models
+both drivers and the quiescent current of the channel. ``make model`` compiles
+it with OpenVAF for ngspice. Each side sets its current from the code and
+holds it down to a knee in the driver drop, below which the current follows
+the drop:
+
+.. math::
+
+   I_\mathrm{set} = I_\mathrm{LSB} \sum_{b=0}^{4} 2^b (1 + e_b) d_b, \qquad
+   V_\mathrm{knee} = V_\mathrm{unit} + I_\mathrm{set} R_\mathrm{cas}
+
+.. math::
+
+   I = I_\mathrm{set} \, h\left(\frac{V_\mathrm{drop}}{V_\mathrm{knee}}\right), \qquad
+   h(x) = \frac{x}{\left(1 + |x|^n\right)^{1/n}}
+
+The drop is V(ELEC) for the sink and VDD - V(ELEC) for the source. VDD draws
+``iq_vdd + iq_vdd_slope (VDD - 2.5 V)``, and VDIG and IBIAS draw the constants
+``iq_vdig`` and ``iq_ibias``.
+
+The model bench (``model/bench.tcl``) fits every parameter at each corner
+from transistor decks of both drivers with the bias block, the core
+extracted. The LSB is the code-31 current at 1 V drop over 31, and each bit
+error comes from that bit alone at 1 V. The knee and the sharpness n are
+fitted by least squares to the code-31 ramp, and a second knee to a code-1
+ramp from 0.4 V to 20 mV. The cascode resistance is the difference of the two
+knees over the difference of their currents, and the unit drop is what remains
+of the code-1 knee. The quiescent currents come from a transient of the whole
+channel, idle and powered up, at 2.5 V and 4.6 V. The sharpness search stops
+at 64, which the sink fit at ff_4v6_70c reaches.
+
+.. list-table:: Fitted parameters, make sweeps (sink / source)
+   :header-rows: 1
+
+   * - Parameter
+     - tt_3v3_27c
+     - ss_2v5_0c
+     - ff_4v6_70c
+   * - ``lsb`` (uA)
+     - 20.017 / 20.006
+     - 20.003 / 19.982
+     - 20.053 / 20.021
+   * - largest bit error (%)
+     - 0.0018 / 0.0061
+     - 0.0014 / 0.156
+     - 0.0028 / 0.0028
+   * - ``unit_drop`` (mV)
+     - 100.7 / 100.4
+     - 108.2 / 110.8
+     - 92.5 / 92.7
+   * - ``cascode_resistance`` (Ohm)
+     - 41.4 / 57.6
+     - 51.3 / 77.5
+     - 36.8 / 46.2
+   * - ``sharpness``
+     - 22.6 / 26.9
+     - 16.0 / 13.5
+     - 64.0 / 32.0
+   * - knee at code 31 (mV)
+     - 126.4 / 136.2
+     - 140.0 / 158.9
+     - 115.4 / 121.4
+   * - ``iq_vdd`` at 2.5 V (uA)
+     - 226.4
+     - 225.7
+     - 226.5
+   * - ``iq_vdd_slope`` (uA/V)
+     - 4.65
+     - 5.57
+     - 4.39
+   * - ``iq_vdig`` (uA)
+     - 0.0008
+     - -0.0013
+     - 1.98
+   * - ``iq_ibias`` (uA)
+     - 9.97
+     - 9.99
+     - 10.02
+
+The bench compares the model with the transistor ramp over drops of 0.3 to
+1.2 V and simulates one phase of each polarity into the electrode load.
+
+.. list-table:: Model figures, make sweeps (sink / source)
+   :header-rows: 1
+
+   * - Figure
+     - tt_3v3_27c
+     - ss_2v5_0c
+     - ff_4v6_70c
+   * - ``fs_error_pct`` (%)
+     - 0.0009 / 0.0036
+     - 0.0007 / 0.0987
+     - 0.0013 / 0.0016
+   * - ``efficiency_pct`` at 2.5 V, code 31 (%)
+     - 39.55 / 39.52
+     - 39.54 / 39.52
+     - 39.55 / 39.47
+
+The largest model error, 0.099% on the source side at ss_2v5_0c, comes from
+the bit errors there. The five source bits measured alone add up to 0.07% more
+than code 31 measured at once, and the model adds them. This is well inside
+the 2% of the ``model_agreement`` row. Efficiency at full scale and 2.5 V is
+39.5% at every corner and misses the 40% of the stretch row. At that point
+the quiescent current of about 236 uA is more than a quarter of the current
+drawn, and efficiency falls to 21% at 4.6 V because the extra supply is
+dropped across the driver.
+
+Pulse sequence
+--------------
+
+The controller counts CLK cycles of 10 us. START is synchronised to CLK, and
+only its rising edge counts. START must stay high, then low, for at least one
+CLK cycle each. The codes are sampled at the CLK edge that asserts BUSY, two to
+three cycles after START rises. START edges are ignored while BUSY is asserted
+or after BAL_FAIL, and START held high gives one pulse only.
+
+.. list-table:: Pulse and balancing states
+   :header-rows: 1
+   :widths: 18 10 30 16 26
+
+   * - State
+     - Cycles
+     - Driver
+     - RET
+     - Readout and comparator
+   * - WAKE
+     - 1
+     - both idle, power-down released
+     - GND
+     -
+   * - CATHODIC
+     - 20
+     - sink at CODE_CATH
+     - VDD (GND at code 0)
+     -
+   * - GAP
+     - 1
+     - both idle
+     - GND
+     -
+   * - ANODIC
+     - 20
+     - source at CODE_ANOD
+     - GND
+     -
+   * - READ_RESET
+     - 1
+     - both idle
+     - GND
+     - reset to VCM, input grounded
+   * - READ_CONNECT
+     - 1
+     - both idle
+     - GND
+     - connected to ELEC
+   * - READ_DECIDE
+     - 1
+     - both idle
+     - GND
+     - connected, strobed at the start of the cycle
+   * - BALANCE
+     - 1
+     - sink or source at code 20
+     - VDD for a sink pulse, GND for a source pulse
+     -
+
+Balancing repeats READ_RESET, READ_CONNECT, READ_DECIDE and BALANCE. At the
+end of READ_DECIDE the controller reads the held latch outputs. CMP_HI (ELEC
+more than 50 mV above RET) gives a sink pulse and CMP_LO a source pulse. A
+balance pulse carries 20 LSB for one cycle, which is 4 nC or 8 mV on 500 nF.
+After the first reading inside the window the controller gives two more
+pulses in the same direction back to back, then a confirming measurement, and
+returns to SLEEP with power-down asserted. With codes 28 and 18 in the channel
+bench of run 36d63a8, power-down followed the anodic phase by 240 us after six
+balance pulses at tt_3v3_27c and ff_4v6_70c, and by 200 us after five at
+ss_2v5_0c.
+
+Balancing gives up, asserts BAL_FAIL and powers down with RET grounded in any
+of these cases:
+
+- both latches read outside at once,
+- a reading lies on the side opposite the last balance pulse,
+- the needed pulse would oppose the sign of CODE_CATH - CODE_ANOD while the
+  two codes differ by 2 or more,
+- the electrode still reads outside after as many pulses as the two codes
+  differ, plus 4.
+
+Only RSTN clears BAL_FAIL. A stuck comparator can therefore move at most a
+few nC into the tissue.
+
+After reset the controller runs one recovery pass before it accepts START,
+because a reset in mid-pulse can leave charge on the electrode. The pass wakes
+the channel, strobes the comparators with the readout in reset (a latch that
+reads outside there is stuck, and the pass ends in BAL_FAIL), and then
+balances with the codes ignored. It keeps the direction of its first outside
+reading and allows 40 pulses. BUSY is asserted during the pass.
+
+Controller registers
+--------------------
+
+The controller has no register interface. Its state is held in the registers
+below, all cleared by RSTN, so the reset state is SLEEP with power-down
+asserted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Register
+     - Bits
+     - Function
+   * - state
+     - 4
+     - sequence state (SLEEP, WAKE, CATHODIC, GAP, ANODIC, CHECK_RESET,
+       CHECK_STROBE, READ_RESET, READ_CONNECT, READ_DECIDE, BALANCE, FAILED)
+   * - count
+     - 5
+     - cycle within a phase, 0 to 19
+   * - cath, anod
+     - 5 each
+     - codes sampled when BUSY is asserted
+   * - recovered
+     - 1
+     - set when the recovery pass after reset ends inside the window
+   * - dir_set, dir_sink
+     - 1 each
+     - a balance direction is chosen, and it is the sink
+   * - pulses
+     - 6
+     - balance pulses given in this pass
+   * - finish
+     - 2
+     - finish pulses still to give
+   * - confirm
+     - 1
+     - the next reading inside the window ends balancing
+   * - start_sync, start_last
+     - 2, 1
+     - START synchroniser and edge detector
+   * - awake
+     - 1
+     - power-down released (``pd`` is its inverse)
+   * - snk_code, src_code
+     - 5 each
+     - array codes
+   * - ret_vdd
+     - 1
+     - RET tied to VDD (``ret_gnd`` is its inverse)
+   * - rdo_rst, rdo_conn, cmp_strobe
+     - 1 each
+     - readout reset, readout connection, comparator strobe
+   * - busy, bal_fail
+     - 1 each
+     - the BUSY and BAL_FAIL flags
+
+.. list-table:: Constants
+   :header-rows: 1
+
+   * - Name
+     - Value
+     - Use
+   * - PHASE_LAST
+     - 19
+     - last cycle of a 20-cycle phase
+   * - BALANCE_CODE
+     - 20
+     - code of every balance pulse
+   * - RECOVERY_LIMIT
+     - 40
+     - pulse limit of the recovery pass after reset
+
+Power-down and wake-up
+----------------------
+
+Power-down is asserted in SLEEP and after BAL_FAIL, and released in WAKE, one
+cycle before the cathodic phase. In power-down the bias block cuts every branch
+from VDD and releases the IBIAS pin through a transmission gate, so the macro
+draws nothing from the bias source. Both drivers are idle with their upper
+cascodes off, so ELEC is high impedance. The return switch grounds RET through
+its nfet, which needs no bias. PD enters the macro through a kit inverter, so that a level shifter that powers
+up without VDIG holds the channel powered down.
+
+The supply current in power-down, IBIAS pin included, is 0.026 uA at
+ff_4v6_70c. Wake-up to within 2% of the settled full-scale current takes at
+most 4.61 us, at ss_2v5_0c, against the 10 us that WAKE allows. In the pulse
+sequence the code is applied only when the cathodic phase starts, after the
+channel has woken with both drivers idle.
+
+The fullscale, stability, readout and wakeup benches were also run once at
+eight crossed corners outside the locked three (``make crossed``, figures in
+``doc/crossed_corners.csv``), and met their rows everywhere except in two
+cases. The source side wakes
+in 7.31 us at sf, 2.5 V and 0 C in the run of commit 9db0ccd, and the stability bench finds no operating
+point at ss, 2.5 V and 0 C with low resistors and capacitors. Both are open in
+``signoff/pending``.

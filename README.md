@@ -6,6 +6,8 @@ The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 d
 
 The pulse edges are shaped so that the current starts from the code rather than from the supply. Every bit gate rests on the gate line while its array is idle, and break-before-make switches ground only the deselected gates at a pulse start, so the reference sees no charge step. While idle, the servo holds its cascode gate near the code-1 level with its second stage diode-connected, and an upper cascode, off while idle, isolates the electrode. RET ramps at about 20 V/us, and the loop is released 0.25 us (sink) and 0.06 us (source) after the code arrives. On the sink side the upper cascode also splits the drain voltage, so that neither nfet reaches the 3 V where impact ionisation current would reach the electrode.
 
+The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics with their runs, the output-stage model, the pulse sequence and the main curves.
+
 ## Block diagram
 
 ```
@@ -98,7 +100,7 @@ The channel bench runs the whole channel, with the controller in d_cosim and the
 
 Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout and wakeup benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted. Its first run found the source side waking in 5.28 and 5.61 us at the two slow crossings at 2.5 V; the replica drain clamps mended those. The run of commit 9db0ccd, with the clamps, met every row at every crossing except two. The source wakes in 7.31 us at sf, 2.5 V, 0 C (7.43 us without the clamps), because the source servo's input pair runs in triode there; it is open in `signoff/pending` with its cause. The stability bench finds no operating point at ss, 2.5 V, 0 C with low resistors and capacitors; starting guesses in a scratch copy of the deck gave 59.6 degrees there but disturbed the operating points at the locked ss_2v5_0c, so that row is open in `signoff/pending` too. `doc/crossed_corners.csv` holds the figures of that run.
 
-Open, and listed in `signoff/pending` with its reason: the peak current excess at pulse starts (codes 18 and 31 overshoot by 0.3 to 0.75 mA), the balance pulse charge at ss_2v5_0c, the efficiency stretch row (39.5% against 40%, from the model) and the datasheet.
+Open, and listed in `signoff/pending` with its reason: the peak current excess at pulse starts (codes 18 and 31 overshoot by 0.3 to 0.75 mA), the balance pulse charge at ss_2v5_0c, and the efficiency stretch row (39.5% against 40%, from the model).
 
 ## Tools
 
@@ -116,6 +118,8 @@ On a fresh machine with the tools above:
 | `make model` | compiles the output stage's Verilog-A model (`model/`) with OpenVAF into `build/model/` |
 | `make flow` | takes the controller through the stock OpenROAD flow on sky130hd (`flow/`) into `build/flow/` and prints its routing violations, worst setup and hold slack over the slow and fast corners, cell count and core area, as its sign-off bench does |
 | `make core-plot` | redraws `doc/core_layout.png` from the built layout with KLayout in batch (`$PYTHON_EXE`) |
+| `make sweeps` | outside CI: runs the model bench at the three corners and writes its full-scale curves and efficiency table to `doc/model_sweeps.csv` |
+| `make datasheet` | redraws the datasheet's curves (`doc/*.png`, gnuplot) from the last sign-off run in `build/signoff/minstim` and `doc/model_sweeps.csv` |
 | `make crossed` | outside CI: runs the fullscale, stability, readout and wakeup benches once at eight crossed corners (`crossed/crossed.toml`) and writes `doc/crossed_corners.csv` |
 
 CI runs `.ci/run`, which installs its Debian packages and then runs `make test`.
@@ -135,4 +139,4 @@ CI runs `.ci/run`, which installs its Debian packages and then runs `make test`.
 | `flow/` | the OpenROAD flow's configuration and constraints for the controller, and the script that runs it and reads its reports |
 | `signoff/` | the configurations of the channel and of the drawn core, their locked limits and the pending list |
 | `crossed/` | the crossed-corner configuration, which adds corners to the channel's, and the script that tabulates its run |
-| `doc/` | the design review table, the log of design failures, the picture of the drawn core and the crossed-corner figures |
+| `doc/` | the datasheet with its curves and their generator, the model sweeps, the design review table, the log of design failures, the picture of the drawn core and the crossed-corner figures |
