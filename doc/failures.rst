@@ -305,7 +305,16 @@ Sign-off over its time budget
    in, and the bit-4 fault's linearity runs (4.5 minutes) run on few cores
    at the end. With the compliance ramps of the next entry, the clean-clone
    CI run of commit 36d63a8 took 26.1 minutes; channel_reversed started
-   10 minutes in.
+   10 minutes in. With the model and flow benches added ahead of it, the run
+   of commit aede316 took 34.3 minutes: channel_reversed started 14 minutes
+   in, and with three faults in the channel's configuration signoff ran the
+   bit-4 fault's three linearity runs two at a time (7.9 minutes). The
+   bias-reference fault moved to the core's configuration, whose fullscale
+   bench includes the bias block; the flow runs on two threads instead of
+   four; and the channel decks end at 1.57 ms instead of 1.7 ms, 25 us after
+   the residual's instant, with steps of up to 1 us instead of 0.5 us
+   (channel at the three corners and channel_reversed gave the same figures
+   to five digits, in single-bench runs of 584 to 634 s).
 
 Gmin stepping at every DC point
    Every point of the DC sweeps (compliance, linearity, compliance_high) and

@@ -58,6 +58,8 @@ save time v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk
 * ngspice's default tolerance for this long run: at each corner it gave the same balance pulses,
 * and figures within 0.01%, as the sign-off's 1e-4 (design failures log, Simulation time)
 option reltol=1e-3
-tran 0.2u 1.7m 0 0.5u
+* the run ends 25 us after the residual's instant, 1 ms after the anodic phase; with steps of up to
+* 1 us instead of 0.5 us and an end at 1.7 ms, every corner gave the same figures to five digits
+tran 0.2u 1.57m 0 1u
 write channel.raw v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
 .endc

@@ -78,7 +78,7 @@ The extracted figures come from `make test` in the clean-clone CI run of commit 
 
 The flow's figures come from `signoff sim signoff/minstim.toml flow` on commit 808ddae (2026-12-20), 446 cells in 7,253 um2 of core. The model rows come from `signoff sim` runs of the model bench at each corner on the bench of the commit that added it (2026-12-20); its parameters are fitted in each run to the same corner's transistor decks with the core extracted. The readout, its comparators and the bias block are not drawn, so their rows see the extracted core only through the electrode and the bias lines.
 
-The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted layout fault (a unit of bit 3 drawn on the gate line of bit 4) is caught by LVS:
+The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted layout fault (a unit of bit 3 drawn on the gate line of bit 4) is caught by LVS. The planted faults of the channel are a missing unit in the sink's bit 4 (caught by the DNL row), the controller leaving RET grounded in sink pulses (caught by its Icarus bench) and, in `signoff/core.toml` because its fullscale bench includes the bias block, a sink reference mirror device drawn at l = 8 um instead of 10 um (caught by the fullscale row; the sink current is 698 to 700 uA, and the model bench's fitted `lsb_ua` moves from 20.017 to 22.545 uA at tt_3v3_27c in a single run on a patched copy):
 
 | Leaf | Area |
 |---|---|
