@@ -46,7 +46,9 @@ save time i(vload) v(elec) v(ret) v(cap_top)
 * ngspice's default tolerance for this long run; at ss_2v5_0c the wake-up moved by 5 ns from the
 * sign-off's 1e-4 (design failures log, Simulation time)
 option reltol=1e-3
-tran 0.02u 173u 0 20n
+* steps of up to 40 ns; against 20 ns the wake-up moved by 2 to 16 ns and the sink peak at ff_4v6_70c
+* read 2.7% low
+tran 0.02u 173u 0 40n
 write wakeup.raw i(vload) v(elec) v(ret) v(cap_top)
 .endc
 .end

@@ -314,7 +314,15 @@ Sign-off over its time budget
    four; and the channel decks end at 1.57 ms instead of 1.7 ms, 25 us after
    the residual's instant, with steps of up to 1 us instead of 0.5 us
    (channel at the three corners and channel_reversed gave the same figures
-   to five digits, in single-bench runs of 584 to 634 s).
+   to five digits, in single-bench runs of 584 to 634 s). The clean-clone
+   run of commit 78452fc then took 30.1 minutes, still over: channel_reversed
+   again started 14 minutes in. The flow now runs on one thread, and the
+   wakeup deck takes steps of up to 40 ns instead of 20 ns, which moved the
+   wake-up by 2 to 16 ns (4.591 against 4.607 us at ss_2v5_0c), read the
+   sink's wake-up peak at ff_4v6_70c 2.7% low (927 against 953 uA) and took
+   209 s a corner in single-bench runs. Options that cut gmin stepping's
+   iterations (noopiter, itl2 = 10, gminfactor = 1000) left the linearity
+   deck's run time unchanged.
 
 Gmin stepping at every DC point
    Every point of the DC sweeps (compliance, linearity, compliance_high) and

@@ -2,7 +2,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file join $root build flow]
-set threads 2
+set threads 1
 
 proc fail {message} {
     puts stderr "flow: $message"
