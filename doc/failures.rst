@@ -322,7 +322,8 @@ Sign-off over its time budget
    sink's wake-up peak at ff_4v6_70c 2.7% low (927 against 953 uA) and took
    209 s a corner in single-bench runs. Options that cut gmin stepping's
    iterations (noopiter, itl2 = 10, gminfactor = 1000) left the linearity
-   deck's run time unchanged.
+   deck's run time unchanged. The clean-clone run of commit 37c5c03 took
+   29.1 minutes.
 
 Gmin stepping at every DC point
    Every point of the DC sweeps (compliance, linearity, compliance_high) and

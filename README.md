@@ -47,7 +47,7 @@ Every 1.8 V control line enters through a kit standard cell at VDIG before its l
 
 Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). Only the model rows come from the model.
 
-The extracted figures come from `make test` in the clean-clone CI run of commit 36d63a8 (2026-12-20, 21:11 to 21:37 UTC, 26.1 minutes on 8 cores, within the 30-minute aim; three other jobs started on the machine in its last six minutes). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4, and the two compliance rows ramp the driver drop in a 1 s transient instead of sweeping it; the failures log (Simulation time) gives what each of these moved. The earlier clean-clone runs of commits 2ac426e (32.4 minutes) and 1ccb4c5 (31.1 minutes) gave the same figures to the digits below, except the peak current excess (750 uA at ff with the pulse deck's earlier 10 ns steps). The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC), before the loop release change and the replica drain clamps, and were not run again. Its high-drop and fault items were not run. Each figure is the worst over the corners that its row names.
+The extracted figures come from `make test` in the clean-clone CI run of commit 36d63a8 (2026-12-20, 21:11 to 21:37 UTC, 26.1 minutes on 8 cores, within the 30-minute aim; three other jobs started on the machine in its last six minutes). In that run the four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4, and the two compliance rows ramp the driver drop in a 1 s transient instead of sweeping it; the failures log (Simulation time) gives what each of these moved. The clean-clone CI run of commit 37c5c03, with the model and flow benches added and the channel and wakeup decks at longer steps, took 29.1 minutes (2026-12-20, 23:49 UTC) and gave the same verdicts. The earlier clean-clone runs of commits 2ac426e (32.4 minutes) and 1ccb4c5 (31.1 minutes) gave the same figures to the digits below, except the peak current excess (750 uA at ff with the pulse deck's earlier 10 ns steps). The schematic figures come from a `signoff run` of the same configuration without the layout keys, on the circuits of commit c5736f8 (started 06:13 UTC), before the loop release change and the replica drain clamps, and were not run again. Its high-drop and fault items were not run. Each figure is the worst over the corners that its row names.
 
 | Row | Limit | Extracted core, worst | Corner | Schematic, worst |
 |---|---|---|---|---|
