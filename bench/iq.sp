@@ -35,7 +35,7 @@ bstrobe strobe_src 0 v = v(strobe_clock) * v(active)
 rstrobe strobe_src strobe 1k
 rquiet quiet 0 1k
 
-xchannel elec ret ibias pd quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet tie_gnd rst conn strobe hi lo vdig vdd 0 minstim
+xchannel elec ret ibias pd quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet tie_gnd rst conn strobe hi lo vdig vdd 0 minstim
 rhi hi 0 1meg
 rlo lo 0 1meg
 

@@ -39,17 +39,18 @@ xcmp_lo vth_lo vro quiet lo pd pdb ib_cmp_lo vdd 0 latch_comp
 lsense xreadout.sense vcm 1e12
 lfeedback xreadout.feedback vro 1e12
 
-* the drivers wired from their leaves, with an injection source at each amplifier feedback input
+* the drivers wired from their leaves with the ELEC enables on, and an injection source at each
+* amplifier feedback input
 * loops: 1 sink servo, 2 sink reference, 3 source servo, 4 source reference
-xarray_snk elec_snk outd_snk repd_snk vg_snk vc_snk vcu_snk idle_snk d0 d1 d2 d3 d4 vdd 0 sink_array
+xarray_snk elec_snk outd_snk repd_snk vg_snk vc_snk vcu_snk vcd_snk idle_snk d0 d1 d2 d3 d4 vdd 0 sink_array
 vinj_servo_snk servo_in_snk outd_snk dc 0 ac 0
-xservo_snk repd_snk servo_in_snk vc_snk vcu_snk idle_snk pd pdb ib_servo_snk vdd 0 servo_amp_sink
+xservo_snk repd_snk servo_in_snk vc_snk vcu_snk vcd_snk idle_snk vdd pd pdb ib_servo_snk vdd 0 servo_amp_sink
 vinj_ref_snk ref_in_snk repd_snk dc 0 ac 0
 xref_snk ref_in_snk vref_snk vg_snk pd pdb ib_ref_snk vdd 0 ref_amp_sink
 
-xarray_src elec_src outd_src repd_src vg_src vc_src vcu_src active_src d0 d1 d2 d3 d4 vdd 0 source_array
+xarray_src elec_src outd_src repd_src vg_src vc_src vcu_src vcd_src active_src d0 d1 d2 d3 d4 vdd 0 source_array
 vinj_servo_src servo_in_src outd_src dc 0 ac 0
-xservo_src repd_src servo_in_src vc_src vcu_src active_src pd pdb ib_servo_src vdd 0 servo_amp_source
+xservo_src repd_src servo_in_src vc_src vcu_src vcd_src active_src vdd pd pdb ib_servo_src vdd 0 servo_amp_source
 vinj_ref_src ref_in_src repd_src dc 0 ac 0
 xref_src ref_in_src vref_src vg_src pd pdb ib_ref_src vdd 0 ref_amp_source
 
@@ -63,6 +64,10 @@ rs_src elec_src cap_src 2k
 cdl_src cap_src vdd 500n
 lhold_src elec_src hold_src 1
 vhold_src hold_src vdd -1.0
+
+* the settled flags start set, as they stand through a pulse; from the bare operating point every
+* stepping method failed at ff_4v6_70c and the transient fallback left both servos in hold
+.nodeset v(xservo_snk.settled)={vdd} v(xservo_snk.settled_b)=0 v(xservo_src.settled)={vdd} v(xservo_src.settled_b)=0
 
 .csparam vdd_value = {vdd}
 

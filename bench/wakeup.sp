@@ -14,7 +14,8 @@ vdigital vdig_src 0 pwl(0 0 10u {vdig})
 rdigital vdig_src vdig 1
 xibias ibias vdd ibias_source
 
-* control lines at vdig through 1 kOhm, 5 ns edges
+* control lines at vdig through 1 kOhm, 5 ns edges; each code line also drives its ELEC enable, so the
+* enable is present at pd release and the electrode waits for the driver's own ready signal
 * the sink gets RET at VDD and code 31 at 25 us and wakes at 30 us, all restored at 76 us
 * the source gets code 31 at 116 us with RET grounded and wakes at 126 us, after 50 us in power-down,
 * all restored at 172 us; each wake is followed for 46 us, the window of the settled current
@@ -30,7 +31,7 @@ vret_gnd ret_gnd_src 0 pwl(0 0 10u {vdig} 25u {vdig} 25.005u 0 76u 0 76.005u {vd
 rret_gnd ret_gnd_src ret_gnd 1k
 rquiet quiet 0 1k
 
-xchannel elec ret ibias pd sink sink sink sink sink source source source source source ret_vdd ret_gnd quiet quiet quiet hi lo vdig vdd 0 minstim
+xchannel elec ret ibias pd sink sink sink sink sink source source source source source sink source ret_vdd ret_gnd quiet quiet quiet hi lo vdig vdd 0 minstim
 rhi hi 0 1meg
 rlo lo 0 1meg
 

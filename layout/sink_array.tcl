@@ -245,9 +245,43 @@ foreach k $elec {
 }
 pin ELEC metal4 [sx cascode 0] [expr {$elec_y - 1.5}] [sx cascode 20] [expr {$elec_y + 0.5}]
 
-# cascode ring to the dummy row's ring
+# dummy upper cascode left of the cascodes, split on the even strips and VDD on the odd ones, with
+# its split strap running on into theirs
+set dummy_x 46.3
+mos cascode_dummy nfet $dummy_x $cascode_y 20 1 10
+set dummy_split {}
+set dummy_vdd {}
+for {set k 0} {$k <= 10} {incr k} {
+    if {$k % 2} {lappend dummy_vdd $k} else {lappend dummy_split $k}
+}
+strap cascode_dummy $dummy_vdd [sx cascode_dummy 0] [expr {$cascode_y - 9.6}] \
+    [sx cascode_dummy 10] [expr {$cascode_y - 3.2}]
+strap cascode_dummy $dummy_split [sx cascode_dummy 0] [expr {$cascode_y - 2.5}] \
+    [sx cascode 0] [expr {$cascode_y + 2.5}]
+for {set j 1} {$j <= 10} {incr j} {
+    via [fx cascode_dummy $j] $vcu_y 1 2
+}
+set vcd_x [expr {[ringx cascode_dummy -1] - 1.2}]
+set vcd_y [expr {$vcu_y - 1.8}]
+rect metal2 [expr {$vcd_x - 0.3}] [expr {$vcu_y - 0.23}] [expr {[fx cascode_dummy 10] + 0.3}] \
+    [expr {$vcu_y + 0.23}]
+rect metal2 [expr {$vcd_x - 0.3}] [expr {$vcd_y - 0.3}] [expr {$vcd_x + 0.3}] $vcu_y
+via $vcd_x $vcd_y 2 3
+rect metal3 $port_x [expr {$vcd_y - 0.25}] $vcd_x [expr {$vcd_y + 0.25}]
+pin VCD metal3 $port_x [expr {$vcd_y - 0.25}] [expr {$port_x + 1}] [expr {$vcd_y + 0.25}]
+
+# dummy drains onto fourth metal, which runs left to the VDD trunk
+set vdd_x -1.5
+foreach k $dummy_vdd {
+    via [sx cascode_dummy $k] [expr {$cascode_y - 6.4}] 2 4 0.8 5.8
+}
+rect metal4 [expr {$vdd_x - 1}] [expr {$cascode_y - 9.3}] [expr {[sx cascode_dummy 9] + 0.5}] \
+    [expr {$cascode_y - 3.5}]
+
+# cascode rings to the dummy row's ring
 set x [expr {[ringx cascode -1] + 1.5}]
 rect metal1 $x [ringy cascode 1] [expr {$x + 1}] [ringy dummy_bottom -1]
+rect metal1 [ringx cascode_dummy 1] [expr {$cascode_y - 0.5}] [ringx cascode -1] [expr {$cascode_y + 0.5}]
 
 # reservoir capacitors right of the array, top plates on VG, bottom plates on ground
 set cap_x 159
@@ -307,6 +341,11 @@ foreach net $logic_ports {
 # capacitor top plates up to the VG track
 rect metal4 [expr {$cap_vg_x - 0.26}] [expr {$cap_y + 31}] [expr {$cap_vg_x + 0.26}] $track(logic,VG)
 via $cap_vg_x $track(logic,VG) 3 4
+
+# VDD trunk from the dummy cascode up the left side of the array
+rect metal4 [expr {$vdd_x - 1}] [expr {$cascode_y - 9.3}] [expr {$vdd_x + 1}] \
+    [expr {$track(logic,VDD) + 0.5}]
+via $vdd_x $track(logic,VDD) 3 4 1.6 0.6
 
 # ground trunks land on the ground track; the array's current runs along it, and at 1.5 um
 # the middle of the array would sit 0.1 mV off the mean of its units

@@ -76,12 +76,12 @@ proc drop {x from to} {
     rect metal2 [expr {$x - 0.1}] $from [expr {$x + 0.1}] $to
 }
 
-# cascode at height y: sources and ring on the upper band, drains on the lower band, both
+# cascode centred at x y: sources and ring on the upper band, drains on the lower band, both
 # up to metal4, gate on the bottom contacts under a metal2 bar
-proc cascode {name y} {
+proc cascode {name x y} {
     global cascode
     lassign $cascode w l nf
-    mos $name pfet 0 $y $w $l $nf
+    mos $name pfet $x $y $w $l $nf
     set sources {}
     set drains {}
     for {set k 0} {$k <= $nf} {incr k} {
@@ -98,8 +98,8 @@ proc cascode {name y} {
         via [ringx $name $side] [expr {$y + $middle}] 1 2
     }
     set span [expr {[sx $name [expr {$nf - 1}]] - [sx $name 1]}]
-    via 0 [expr {$y + $middle}] 2 4 $span [expr {$band - 1}]
-    via 0 [expr {$y - $middle}] 2 4 $span [expr {$band - 1}]
+    via $x [expr {$y + $middle}] 2 4 $span [expr {$band - 1}]
+    via $x [expr {$y - $middle}] 2 4 $span [expr {$band - 1}]
     gatebar $name -1 1 $nf
     for {set j 1} {$j <= $nf} {incr j} {
         via [fx $name $j] [py $name -1] 1 2
@@ -289,8 +289,8 @@ rect metal4 [expr {$pring_x - 1}] [lindex $vdd_bus 0] [expr {$cap_x + 15.93}] [l
 pin VDD metal4 -30 [lindex $vdd_bus 0] -26 [lindex $vdd_bus 1]
 
 # cascode pair, joined through split on metal4, with VC taken down left of the upper one
-set middle [cascode cascode $cascode_y]
-cascode cascode_upper $upper_y
+set middle [cascode cascode 0 $cascode_y]
+cascode cascode_upper 0 $upper_y
 rect metal4 -5 [expr {$upper_y + $middle}] 5 [expr {$cascode_y - $middle}]
 set elec_y [expr {[ringy cascode_upper -1] - 2}]
 rect metal4 -5 $elec_y 5 [expr {$upper_y - $middle}]
@@ -302,6 +302,27 @@ rect metal2 [expr {$vc_x - 0.5}] $elec_y [expr {$vc_x + 0.5}] [expr {[py cascode
 pin VC metal2 [expr {$vc_x - 0.5}] $elec_y [expr {$vc_x + 0.5}] [expr {$elec_y + 1}]
 rect metal2 -20.5 $elec_y -19.5 [py cascode_upper -1]
 pin VCU metal2 -20.5 $elec_y -19.5 [expr {$elec_y + 1}]
+
+# dummy upper cascode right of the upper one, sharing its ring and well on split. The source
+# straps meet on the shared ring and metal4 joins the source bands. The drains go down to the
+# GND pin as the upper one's go to ELEC, since the dummy's current leaves the cell there.
+set dummy_x [expr {2 * [ringx cascode_upper 1]}]
+cascode cascode_dummy $dummy_x $upper_y
+set band [expr {[lindex $cascode 0] / 2.0 - 0.45}]
+rect metal4 [expr {[sx cascode_upper 79] - 0.5}] [expr {$upper_y + 0.35}] \
+    [expr {[sx cascode_dummy 1] + 0.5}] [expr {$upper_y + $band}]
+rect metal4 [expr {$dummy_x - 5}] $elec_y [expr {$dummy_x + 5}] [expr {$upper_y - $middle}]
+pin GND metal4 [expr {$dummy_x - 5}] $elec_y [expr {$dummy_x + 5}] [expr {$elec_y + 1}]
+
+# VCD from the dummy's gate bar along third metal to its pin beside VCU
+set vcd_x [fx cascode_dummy 1]
+set vcd_y [expr {$elec_y + 1}]
+rect metal2 [expr {$vcd_x - 0.3}] [expr {$vcd_y - 0.3}] [expr {$vcd_x + 0.3}] [py cascode_dummy -1]
+via $vcd_x $vcd_y 2 3
+rect metal3 -23 [expr {$vcd_y - 0.25}] $vcd_x [expr {$vcd_y + 0.25}]
+via -23 $vcd_y 2 3
+rect metal2 -23.5 $elec_y -22.5 [expr {$vcd_y + 0.3}]
+pin VCD metal2 -23.5 $elec_y -22.5 [expr {$elec_y + 1}]
 
 # reservoir, VG from the lower channel's line round the bottom of the column
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30 nx 1 ny 2]
@@ -414,6 +435,18 @@ via [expr {$outd_edge + 1.5}] $outd_y 3 4
 rect metal1 [expr {$pring_x - 0.2}] $logic_bottom [expr {$pring_x + 0.2}] [expr {[lindex $vdd_bus 0] + 2}]
 via $pring_x [expr {[lindex $vdd_bus 0] + 2}] 1 4 0.6 0.6
 rect metal1 [expr {$nring_x - 0.2}] $logic_bottom [expr {$nring_x + 0.2}] $logic_top
-pin GND metal1 [expr {$nring_x - 0.2}] $logic_bottom [expr {$nring_x + 0.2}] [expr {$logic_bottom + 1}]
+
+# ground rail down to fifth metal, which runs over the upper cascode to the dummy's drain band
+set gnd_y [expr {$logic_bottom - 1.2}]
+rect metal1 [expr {$nring_x - 0.2}] [expr {$gnd_y - 0.4}] [expr {$nring_x + 0.2}] $logic_bottom
+via $nring_x $gnd_y 1 4 0.6 0.6
+set drain_y [expr {$upper_y - $middle}]
+set gnd_x [expr {[sx cascode_dummy 1] + 1}]
+foreach {x y} [list $nring_x $gnd_y $gnd_x $drain_y] {
+    box values [um [expr {$x - 0.59}]] [um [expr {$y - 0.59}]] [um [expr {$x + 0.59}]] [um [expr {$y + 0.59}]]
+    sky130::via4_draw
+}
+rect metal5 [expr {$nring_x - 0.8}] [expr {$drain_y - 0.8}] [expr {$nring_x + 0.8}] [expr {$gnd_y + 0.8}]
+rect metal5 [expr {$nring_x - 0.8}] [expr {$drain_y - 0.8}] [expr {$gnd_x + 0.8}] [expr {$drain_y + 0.8}]
 
 finish source_array

@@ -9,6 +9,8 @@ module minstim_ctrl (
     output logic       pd,
     output logic [4:0] snk_code,
     output logic [4:0] src_code,
+    output logic       snk_en,
+    output logic       src_en,
     output logic       ret_vdd,
     output logic       ret_gnd,
     output logic       rdo_rst,
@@ -37,6 +39,16 @@ module minstim_ctrl (
         FAILED
     } state_t;
 
+    // outcome of a comparator reading, taken at the falling edge in CHECK_STROBE and READ_DECIDE
+    typedef enum logic [2:0] {
+        VERDICT_NONE,
+        VERDICT_CLEAR,
+        VERDICT_FAIL,
+        VERDICT_DONE,
+        VERDICT_FINISH,
+        VERDICT_PULSE
+    } verdict_t;
+
     state_t state, state_next;
     logic [4:0] count, count_next;
     logic [4:0] cath, cath_next;
@@ -53,9 +65,18 @@ module minstim_ctrl (
     logic start_last;
     logic start_rise;
 
-    logic awake_next, ret_vdd_next, rdo_rst_next, rdo_conn_next;
+    logic awake_next, rdo_rst_next, connect_next;
     logic cmp_strobe_next, busy_next, bal_fail_next;
+    logic snk_en_next, src_en_next;
+    logic connect;
+
+    verdict_t verdict, verdict_next;
+    logic verdict_sink, verdict_sink_next;
+    logic pulse_ahead, sink_ahead, source_ahead;
+    logic disconnect;
+    logic ret_vdd_next;
     logic [4:0] snk_code_next, src_code_next;
+    logic [4:0] sink_level, source_level;
 
     // pulse limit and allowed polarity
     logic [5:0] difference, limit;
@@ -134,43 +155,36 @@ module minstim_ctrl (
             // a latch set while the readout input is grounded is stuck
             CHECK_RESET: state_next = CHECK_STROBE;
             CHECK_STROBE: begin
-                if (cmp_hi || cmp_lo)
-                    state_next = FAILED;
-                else
+                if (verdict == VERDICT_CLEAR)
                     state_next = READ_CONNECT;
+                else
+                    state_next = FAILED;
             end
 
             READ_RESET: state_next = READ_CONNECT;
             READ_CONNECT: state_next = READ_DECIDE;
 
-            // a reading on the side opposite the last pulse gives up, in both passes
             READ_DECIDE: begin
-                if (cmp_hi && cmp_lo) begin
-                    state_next = FAILED;
-                end else if (!cmp_hi && !cmp_lo) begin
-                    if (confirm || pulses == 6'd0) begin
+                case (verdict)
+                    VERDICT_DONE: begin
                         state_next = SLEEP;
                         recovered_next = 1'b1;
-                    end else begin
+                    end
+                    VERDICT_FINISH: begin
                         state_next = BALANCE;
                         finish_next = 2'd2;
                     end
-                end else if (dir_set && (cmp_hi != dir_sink)) begin
-                    state_next = FAILED;
-                end else if (!recovery && ((cmp_hi && source_only) || (cmp_lo && sink_only))) begin
-                    state_next = FAILED;
-                end else if (pulses >= limit) begin
-                    state_next = FAILED;
-                end else begin
-                    state_next = BALANCE;
-                    dir_set_next = 1'b1;
-                    dir_sink_next = cmp_hi;
-                    confirm_next = 1'b0;
-                end
+                    VERDICT_PULSE: begin
+                        state_next = BALANCE;
+                        dir_set_next = 1'b1;
+                        dir_sink_next = verdict_sink;
+                        confirm_next = 1'b0;
+                    end
+                    default: state_next = FAILED;
+                endcase
             end
 
-            // finish pulses run back to back, then one confirming read. The limit is checked
-            // on outside readings only, so an electrode inside the window never fails.
+            // finish pulses run back to back, then one confirming read
             BALANCE: begin
                 pulses_next = pulses + 6'd1;
                 state_next = READ_RESET;
@@ -189,38 +203,96 @@ module minstim_ctrl (
         endcase
     end
 
-    // output decode
+    // decision on the held latch outputs
+    // It is taken at the falling edge, so that a balance code settles for half a cycle before its
+    // pulse. The code and the verdict are loaded from the same reading at that edge, and the rising
+    // edge acts on the verdict alone, so the pulse given is always the one whose code was shown.
+    always_comb begin
+        verdict_next = VERDICT_NONE;
+        verdict_sink_next = 1'b0;
+        if (state == CHECK_STROBE) begin
+            if (cmp_hi || cmp_lo)
+                verdict_next = VERDICT_FAIL;
+            else
+                verdict_next = VERDICT_CLEAR;
+        end else if (state == READ_DECIDE) begin
+            // A reading on the side opposite the last pulse gives up, in both passes. The limit is
+            // checked on outside readings only, so an electrode inside the window never fails.
+            if (cmp_hi && cmp_lo) begin
+                verdict_next = VERDICT_FAIL;
+            end else if (!cmp_hi && !cmp_lo) begin
+                if (confirm || pulses == 6'd0) begin
+                    verdict_next = VERDICT_DONE;
+                end else begin
+                    verdict_next = VERDICT_FINISH;
+                    verdict_sink_next = dir_sink;
+                end
+            end else if (dir_set && (cmp_hi != dir_sink)) begin
+                verdict_next = VERDICT_FAIL;
+            end else if (!recovery && ((cmp_hi && source_only) || (cmp_lo && sink_only))) begin
+                verdict_next = VERDICT_FAIL;
+            end else if (pulses >= limit) begin
+                verdict_next = VERDICT_FAIL;
+            end else begin
+                verdict_next = VERDICT_PULSE;
+                verdict_sink_next = cmp_hi;
+            end
+        end
+    end
+
+    // rising-edge outputs
+    // The enables take the registered codes, which equal cath_next and anod_next everywhere but on
+    // leaving SLEEP, so that the code inputs stay off the half-cycle paths to the falling edge.
     always_comb begin
         awake_next = (state_next != SLEEP) && (state_next != FAILED);
         busy_next = awake_next;
         bal_fail_next = (state_next == FAILED);
         rdo_rst_next = (state_next == CHECK_RESET) || (state_next == CHECK_STROBE)
                        || (state_next == READ_RESET);
-        rdo_conn_next = (state_next == READ_CONNECT) || (state_next == READ_DECIDE);
+        connect_next = (state_next == READ_CONNECT) || (state_next == READ_DECIDE);
         cmp_strobe_next = (state_next == CHECK_STROBE) || (state_next == READ_DECIDE);
 
-        snk_code_next = 5'd0;
-        src_code_next = 5'd0;
-        ret_vdd_next = 1'b0;
-        if (state_next == CATHODIC) begin
-            snk_code_next = cath_next;
-            ret_vdd_next = (cath_next != 5'd0);
-        end else if (state_next == ANODIC) begin
-            src_code_next = anod_next;
-        end else if (state_next == BALANCE) begin
-            if (dir_sink_next) begin
-                snk_code_next = BALANCE_CODE;
-                ret_vdd_next = 1'b1;
-            end else begin
-                src_code_next = BALANCE_CODE;
-            end
+        snk_en_next = ((state_next == CATHODIC) && (cath != 5'd0))
+                      || ((state_next == BALANCE) && dir_sink_next);
+        src_en_next = ((state_next == ANODIC) && (anod != 5'd0))
+                      || ((state_next == BALANCE) && !dir_sink_next);
+    end
+
+    // falling-edge outputs
+    // A code is loaded half a cycle ahead of its enable and cleared half a cycle after it, so that
+    // each driver settles into its dummy path first. In READ_DECIDE the coming pulse is the one of
+    // the reading taken at this edge, not of the verdict register.
+    always_comb begin
+        pulse_ahead = (verdict_next == VERDICT_FINISH) || (verdict_next == VERDICT_PULSE);
+        if (state == READ_DECIDE) begin
+            sink_ahead = pulse_ahead && verdict_sink_next;
+            source_ahead = pulse_ahead && !verdict_sink_next;
+        end else begin
+            sink_ahead = snk_en_next;
+            source_ahead = src_en_next;
         end
+
+        if ((state == READ_DECIDE) || (state == BALANCE)) begin
+            sink_level = BALANCE_CODE;
+            source_level = BALANCE_CODE;
+        end else begin
+            sink_level = cath;
+            source_level = anod;
+        end
+
+        snk_code_next = (snk_en || sink_ahead) ? sink_level : 5'd0;
+        src_code_next = (src_en || source_ahead) ? source_level : 5'd0;
+        ret_vdd_next = snk_en || sink_ahead;
     end
 
     // every register clears to zero in reset, so a two-state model that starts at zero
     // and never sees an RSTN edge still powers up in the reset state
     assign pd = !awake;
     assign ret_gnd = !ret_vdd;
+
+    // the readout connects at the rising edge into READ_CONNECT and lets go at the falling edge in
+    // READ_DECIDE, before RET can move for a sink pulse
+    assign rdo_conn = connect && !disconnect;
 
     always_ff @(posedge clk or negedge rstn) begin
         if (!rstn) begin
@@ -238,11 +310,10 @@ module minstim_ctrl (
             start_last <= 1'b0;
 
             awake <= 1'b0;
-            snk_code <= 5'd0;
-            src_code <= 5'd0;
-            ret_vdd <= 1'b0;
+            snk_en <= 1'b0;
+            src_en <= 1'b0;
             rdo_rst <= 1'b0;
-            rdo_conn <= 1'b0;
+            connect <= 1'b0;
             cmp_strobe <= 1'b0;
             busy <= 1'b0;
             bal_fail <= 1'b0;
@@ -261,14 +332,31 @@ module minstim_ctrl (
             start_last <= start_sync[1];
 
             awake <= awake_next;
-            snk_code <= snk_code_next;
-            src_code <= src_code_next;
-            ret_vdd <= ret_vdd_next;
+            snk_en <= snk_en_next;
+            src_en <= src_en_next;
             rdo_rst <= rdo_rst_next;
-            rdo_conn <= rdo_conn_next;
+            connect <= connect_next;
             cmp_strobe <= cmp_strobe_next;
             busy <= busy_next;
             bal_fail <= bal_fail_next;
+        end
+    end
+
+    always_ff @(negedge clk or negedge rstn) begin
+        if (!rstn) begin
+            verdict <= VERDICT_NONE;
+            verdict_sink <= 1'b0;
+            snk_code <= 5'd0;
+            src_code <= 5'd0;
+            ret_vdd <= 1'b0;
+            disconnect <= 1'b0;
+        end else begin
+            verdict <= verdict_next;
+            verdict_sink <= verdict_sink_next;
+            snk_code <= snk_code_next;
+            src_code <= src_code_next;
+            ret_vdd <= ret_vdd_next;
+            disconnect <= (state == READ_DECIDE);
         end
     end
 

@@ -1,10 +1,10 @@
 // one vector each way because the generated d_cosim wrapper reorders ports
 module minstim_ctrl_cosim (
     input  logic [14:0] in_bus,
-    output logic [17:0] out_bus
+    output logic [19:0] out_bus
 );
 
-    logic pd, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe, busy, bal_fail;
+    logic pd, snk_en, src_en, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe, busy, bal_fail;
     logic [4:0] snk_code, src_code;
 
     minstim_ctrl core (
@@ -18,6 +18,8 @@ module minstim_ctrl_cosim (
         .pd        (pd),
         .snk_code  (snk_code),
         .src_code  (src_code),
+        .snk_en    (snk_en),
+        .src_en    (src_en),
         .ret_vdd   (ret_vdd),
         .ret_gnd   (ret_gnd),
         .rdo_rst   (rdo_rst),
@@ -27,7 +29,7 @@ module minstim_ctrl_cosim (
         .bal_fail  (bal_fail)
     );
 
-    assign out_bus = {pd, snk_code, src_code, ret_vdd, ret_gnd, rdo_rst, rdo_conn,
+    assign out_bus = {pd, snk_code, src_code, snk_en, src_en, ret_vdd, ret_gnd, rdo_rst, rdo_conn,
                       cmp_strobe, busy, bal_fail};
 
 endmodule

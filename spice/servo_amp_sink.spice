@@ -1,4 +1,4 @@
-.subckt servo_amp_sink INP INN OUT VCU HOLD PD PDB IB VDD GND
+.subckt servo_amp_sink INP INN OUT VCU VCD HOLD EN PD PDB IB VDD GND
 
 * bias, 2.5 uA in, long devices for mirror accuracy
 xbias_diode IB IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2
@@ -45,14 +45,64 @@ xstart_na start HOLD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.
 xstart_nb start ready_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xstart_inv_p start_b start VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xstart_inv_n start_b start GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
-* upper cascode gate driver; 10 uA each way into 0.4 pF ramps the gate at about 20 V/us, so the split
-* node charges from the electrode at about 30 uA instead of in one step, and the gate's fall at the
-* pulse end couples no spike into the electrode
-xupper_limit upper_mid pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=10 ad=24 as=24 pd=81.2 ps=81.2
-xupper_p VCU start_b upper_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xupper_n VCU start_b upper_low GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xupper_sink upper_low IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
+* upper cascode gate driver, 30 uA on and 2.5 uA off. Both upper cascode gates turn on fast and off
+* slowly, so at either edge the path that takes the current is fully on before the other lets go,
+* and the split node stays near its level (make before break). With equal rates the gates crossed
+* near 0.7 VDD, split fell by 0.7 V and its recharge overshot the electrode by 64 uA at code 31.
+* The limits are short, small devices: a w = 120 um, l = 10 um limit kicked pbias through its
+* gate-drain capacitance at every edge and moved the servo's output by 57 mV.
+xupper_limit upper_mid pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=7.2 as=7.2 pd=25.2 ps=25.2
+xupper_p VCU connect_b upper_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xupper_n VCU connect_b upper_low GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xupper_sink upper_low IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xupper_c VCU GND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* settle detector: a 1:1.25 pair in weak inversion on 1 uA whose narrow side is loaded by half the
+* tail current, so it trips once the common drain has come within about 8 mV of the replica drain
+* (about 2 mV sigma). It stays biased while idle, because a tail switched on with the code
+* glitched its output and set the flag at once.
+xsettle_tail settle_tail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xsettle_outd settle_out INN settle_tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
+xsettle_repd GND INP settle_tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=15 as=15 pd=51.2 ps=51.2
+xsettle_load settle_out IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.6 as=0.6 pd=3.2 ps=3.2
+* settled flag, held once set until the code goes, so a pulse that runs out of headroom is never
+* steered back and forth between the paths; 1 uA pull-up
+xsettled_n settled settle_out settled_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xsettled_hold settled_mid settled_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xsettled_source settled_src pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xsettled_switch settled start_b settled_src VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xsettled_reset settled start_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xsettled_inv_p settled_b settled VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xsettled_inv_n settled_b settled GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+
+* electrode connect = nand(EN, settled), low active
+xconnect_pa connect_b EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xconnect_pb connect_b settled VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xconnect_na connect_b EN connect_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xconnect_nb connect_mid settled GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+
+* dummy path while the code is present, until the electrode is connected and its cascode is on:
+* dummy_b = nand(start, not(connect and upper_on)). The dummy lets go only once the upper gate is
+* near the rail, because a dummy that moves first drags split along as a source follower and the
+* upper cascode then drains it into the electrode.
+xupper_on_p upper_on_b VCU VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xupper_on_n upper_on_b VCU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xhandover_pa handover_mid connect_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xhandover_pb handover upper_on_b handover_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xhandover_na handover connect_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xhandover_nb handover upper_on_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xhandover_inv_p handover_b handover VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xhandover_inv_n handover_b handover GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xdummy_req_pa dummy_b start VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xdummy_req_pb dummy_b handover_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xdummy_req_na dummy_b start dummy_req_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+xdummy_req_nb dummy_req_mid handover_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
+* dummy gate driver, as the upper one
+xdummy_limit dummy_high pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=7.2 as=7.2 pd=25.2 ps=25.2
+xdummy_p VCD dummy_b dummy_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xdummy_n VCD dummy_b dummy_low GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
+xdummy_sink dummy_low IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xdummy_c VCD GND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+
 * loop release about 0.25 us after start, 2.5 uA into 0.75 pF up to a skewed inverter's threshold,
 * once RET and the upper cascode gate have ramped, so the loop never winds up against an electrode
 * that has no headroom yet
@@ -73,5 +123,6 @@ xhold_level hold_level hold_level GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=1
 xpd_bias IB PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpd_pbias pbias PDB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpd_upper VCU PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
+xpd_dummy VCD PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xpd_out OUT PD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 .ends servo_amp_sink

@@ -1,4 +1,4 @@
-.subckt sink_array ELEC OUTD REPD VG VC VCU IDLE D0 D1 D2 D3 D4 VDD GND
+.subckt sink_array ELEC OUTD REPD VG VC VCU VCD IDLE D0 D1 D2 D3 D4 VDD GND
 
 * 20 uA at 100 mV vds and vgs near 1.45 V, 0.16% sigma at 75 um2
 xreplica REPD VG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=5 ad=9.0 as=9.0 pd=31.2 ps=31.2
@@ -196,5 +196,9 @@ xcascode split VC OUTD GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=120.0 as=12
 * upper cascode, gate at vdd while running, in triode at low drop; at 4.6 V its body effect holds the
 * split near 2.7 V, so neither device sees the 3 V where impact ionisation current reaches the electrode
 xcascode_upper ELEC VCU split GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=120.0 as=120.0 pd=401.2 ps=401.2
+
+* dummy upper cascode, sized as the upper one; it carries the code's current with the loop closed
+* until ELEC is enabled, so split and the lower cascode sit at their pulse operating point either way
+xcascode_dummy VDD VCD split GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=1 ad=120.0 as=120.0 pd=401.2 ps=401.2
 
 .ends sink_array

@@ -1,4 +1,4 @@
-.subckt source_array ELEC OUTD REPD VG VC VCU ACTIVE D0 D1 D2 D3 D4 VDD GND
+.subckt source_array ELEC OUTD REPD VG VC VCU VCD ACTIVE D0 D1 D2 D3 D4 VDD GND
 
 * 20 uA at 100 mV vsd and vsg near 1.75 V, 0.15% sigma at 162 um2
 xreplica REPD VG VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=36 l=4.5 ad=21.6 as=21.6 pd=73.2 ps=73.2
@@ -199,5 +199,9 @@ xcascode split VC OUTD OUTD sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 ad=300.0 as=3
 * upper cascode, gate at ground while running, an estimated 45 mV at 620 uA and 0.4 V drop at ss;
 * off while idle, so the lower cascode can rest near its threshold without leaking into the electrode
 xcascode_upper ELEC VCU split split sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 ad=300.0 as=300.0 pd=1001.2 ps=1001.2
+
+* dummy upper cascode, sized as the upper one; it carries the code's current with the loop closed
+* until ELEC is enabled, so split and the lower cascode sit at their pulse operating point either way
+xcascode_dummy GND VCD split split sky130_fd_pr__pfet_g5v0d10v5 w=500 l=1 ad=300.0 as=300.0 pd=1001.2 ps=1001.2
 
 .ends source_array

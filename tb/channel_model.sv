@@ -5,6 +5,8 @@ module channel_model (
     input  logic       pd,
     input  logic [4:0] snk_code,
     input  logic [4:0] src_code,
+    input  logic       snk_en,
+    input  logic       src_en,
     input  logic       ret_vdd,
     input  logic       ret_gnd,
     input  logic       rdo_rst,
@@ -46,11 +48,12 @@ module channel_model (
         if (pd !== 1'b0)
             return 0.0;
 
-        if (src_code != 5'd0 && ret_gnd === 1'b1 && ret_vdd !== 1'b1)
+        // a driver settles into its dummy path until its enable steers the current to ELEC
+        if (src_en === 1'b1 && src_code != 5'd0 && ret_gnd === 1'b1 && ret_vdd !== 1'b1)
             amps = amps + src_code * LSB_AMPS;
 
         // a sink pulse with RET grounded has only the capacitor voltage to drive it
-        if (snk_code != 5'd0) begin
+        if (snk_en === 1'b1 && snk_code != 5'd0) begin
             if (ret_vdd === 1'b1 && ret_gnd !== 1'b1) begin
                 amps = amps - snk_code * LSB_AMPS;
             end else if (voltage > 0.0) begin
@@ -78,7 +81,7 @@ module channel_model (
         voltage = volts;
     endtask
 
-    always @(pd, snk_code, src_code, ret_vdd, ret_gnd, posedge clk)
+    always @(pd, snk_code, src_code, snk_en, src_en, ret_vdd, ret_gnd, posedge clk)
         integrate();
 
     // readout and window comparator

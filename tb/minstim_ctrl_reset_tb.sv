@@ -11,7 +11,7 @@ module minstim_ctrl_reset_tb;
     logic [4:0] code_anod = 5'd0;
     logic cmp_hi = 1'b0;
     logic cmp_lo = 1'b0;
-    logic pd, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe, busy, bal_fail;
+    logic pd, snk_en, src_en, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe, busy, bal_fail;
     logic [4:0] snk_code, src_code;
 
     minstim_ctrl dut (.*);
@@ -22,10 +22,11 @@ module minstim_ctrl_reset_tb;
     int samples = 0;
 
     task automatic sample();
-        logic [17:0] outputs;
-        outputs = {pd, snk_code, src_code, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe, busy, bal_fail};
+        logic [19:0] outputs;
+        outputs = {pd, snk_code, src_code, snk_en, src_en, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe,
+                   busy, bal_fail};
         samples++;
-        for (int i = 0; i < 18; i++)
+        for (int i = 0; i < $bits(outputs); i++)
             if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                 unknowns++;
     endtask
@@ -42,9 +43,13 @@ module minstim_ctrl_reset_tb;
             @(posedge clk);
         end
 
+        // registers of both clock edges, a quarter cycle after each
         @(negedge clk);
         rstn = 1'b1;
         repeat (20) begin
+            #(PERIOD / 4.0);
+            sample();
+            @(posedge clk);
             #(PERIOD / 4.0);
             sample();
             @(negedge clk);

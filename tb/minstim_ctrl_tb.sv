@@ -4,6 +4,8 @@ module minstim_ctrl_tb;
 
     localparam real PERIOD = 10000.0;
     localparam real MILLIVOLT = 1e-3;
+    // a driver needs its code this long before and after its ELEC enable
+    localparam real SETTLE = 2000.0;
     localparam int PHASE_CYCLES = 20;
     localparam int RUN_LIMIT = 400;
     // START passes two synchroniser flops and an edge flop
@@ -15,7 +17,7 @@ module minstim_ctrl_tb;
     logic [4:0] code_cath = 5'd0;
     logic [4:0] code_anod = 5'd0;
     logic cmp_hi, cmp_lo;
-    logic pd, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe, busy, bal_fail;
+    logic pd, snk_en, src_en, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe, busy, bal_fail;
     logic [4:0] snk_code, src_code;
 
     minstim_ctrl dut (.*);
@@ -25,6 +27,8 @@ module minstim_ctrl_tb;
         .pd        (pd),
         .snk_code  (snk_code),
         .src_code  (src_code),
+        .snk_en    (snk_en),
+        .src_en    (src_en),
         .ret_vdd   (ret_vdd),
         .ret_gnd   (ret_gnd),
         .rdo_rst   (rdo_rst),
@@ -48,12 +52,14 @@ module minstim_ctrl_tb;
         end
     endtask
 
-    // trace of the active cycles
-    //   . quiet   - sink   + source   r readout reset   c readout connected
+    // trace of the active cycles, sampled a quarter cycle after each rising edge
+    //   . quiet   - sink enabled   + source enabled   r readout reset   c readout connected
     //   I H L B   reading at a strobe with the readout connected (inside, high, low, both)
     //   i h l b   the same with the readout in reset
     //   D done   F balancing failed   R reset
     string trace = "";
+    // width of each ELEC pulse in us, signed as in the trace
+    string widths = "";
     int disturb_at = -1;
     real disturb_volts = 0.0;
     int allowed_cath = 0;
@@ -80,44 +86,190 @@ module minstim_ctrl_tb;
         return result;
     endfunction
 
-    // output rules, checked once a cycle
-    always @(negedge clk) begin
+    // the pulse widths that a trace implies: each run of - or + is one pulse at ELEC
+    function automatic string trace_widths(input string text);
+        string result = "";
+        int run = 0;
+        for (int i = 0; i < text.len(); i++) begin
+            run++;
+            if ((text[i] == "-" || text[i] == "+") && (i + 1 == text.len() || text[i + 1] != text[i]))
+                result = {result, $sformatf("%s%0.3f ", text.substr(i, i), run * 10.0)};
+            if (i + 1 == text.len() || text[i + 1] != text[i])
+                run = 0;
+        end
+        return result;
+    endfunction
+
+    task automatic clear_trace();
+        trace = "";
+        widths = "";
+    endtask
+
+    // output rules, checked after every change of an output
+    bit active_since_strobe = 1'b0;
+
+    always @(pd, snk_code, src_code, snk_en, src_en, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe,
+             busy, bal_fail) begin
+        #1;
         if (rstn === 1'b1) begin
-            check((^{pd, snk_code, src_code, ret_vdd, ret_gnd, rdo_rst, rdo_conn, cmp_strobe,
-                     busy, bal_fail}) !== 1'bx, "output unknown");
+            check((^{pd, snk_code, src_code, snk_en, src_en, ret_vdd, ret_gnd, rdo_rst, rdo_conn,
+                     cmp_strobe, busy, bal_fail}) !== 1'bx, "output unknown");
             check(!(snk_code != 5'd0 && src_code != 5'd0), "sink and source both selected");
+            check(!(snk_en === 1'b1 && src_en === 1'b1), "sink and source both enabled");
+            if (snk_en === 1'b1)
+                check(snk_code != 5'd0, "sink enabled without a code");
+            if (src_en === 1'b1)
+                check(src_code != 5'd0, "source enabled without a code");
             if (snk_code != 5'd0)
                 check(ret_vdd === 1'b1 && ret_gnd === 1'b0,
                       $sformatf("sink code %0d with RET not tied to VDD", snk_code));
             else
-                check(ret_gnd === 1'b1 && ret_vdd === 1'b0, "RET not grounded outside a sink pulse");
+                check(ret_gnd === 1'b1 && ret_vdd === 1'b0, "RET not grounded without a sink code");
             if (snk_code != 5'd0)
                 check(snk_code == 5'd20 || snk_code == allowed_cath,
                       $sformatf("unexpected sink code %0d", snk_code));
             if (src_code != 5'd0)
                 check(src_code == 5'd20 || src_code == allowed_anod,
                       $sformatf("unexpected source code %0d", src_code));
-            if (rdo_rst === 1'b1 || rdo_conn === 1'b1)
+            if (rdo_conn === 1'b1)
                 check(snk_code == 5'd0 && src_code == 5'd0 && ret_gnd === 1'b1,
-                      "measurement with current or RET not grounded");
+                      "readout connected with a code or RET not grounded");
+            if (rdo_rst === 1'b1 || rdo_conn === 1'b1)
+                check(snk_en === 1'b0 && src_en === 1'b0, "measurement with ELEC enabled");
             check(!(rdo_rst === 1'b1 && rdo_conn === 1'b1), "readout reset and connected at once");
             check(busy === !pd, "busy is not the complement of pd");
             if (pd === 1'b1)
-                check(snk_code == 5'd0 && src_code == 5'd0 && ret_gnd === 1'b1 && rdo_rst === 1'b0
-                      && rdo_conn === 1'b0 && cmp_strobe === 1'b0, "activity while powered down");
+                check(snk_code == 5'd0 && src_code == 5'd0 && snk_en === 1'b0 && src_en === 1'b0
+                      && ret_gnd === 1'b1 && rdo_rst === 1'b0 && rdo_conn === 1'b0 && cmp_strobe === 1'b0,
+                      "activity while powered down");
             if (bal_fail === 1'b1)
                 check(pd === 1'b1, "BAL_FAIL without pd");
-            if (cmp_strobe === 1'b1) begin
-                check(last_strobe === 1'b0, "strobe longer than one cycle");
-                check(rdo_rst === last_rst && rdo_conn === last_conn, "readout changed under the strobe");
+        end
+        if (snk_code != 5'd0 || src_code != 5'd0 || snk_en === 1'b1 || src_en === 1'b1)
+            active_since_strobe = 1'b1;
+    end
+
+    // edge timing of the codes, the enables, RET and the readout
+    realtime clock_edge = 0.0;
+    realtime sink_code_time = 0.0, source_code_time = 0.0, ret_time = 0.0;
+    realtime sink_rise = 0.0, sink_fall = 0.0, source_rise = 0.0, source_fall = 0.0;
+    logic [4:0] last_sink_code = 5'd0, last_source_code = 5'd0;
+    int arrivals = 0;
+
+    always @(clk)
+        clock_edge = $realtime;
+
+    function automatic bit at_edge(input logic level);
+        return clk === level && clock_edge == $realtime;
+    endfunction
+
+    always @(snk_code) begin
+        if (rstn === 1'b1) begin
+            check(at_edge(1'b0), "sink code changed away from a falling edge");
+            check(snk_en !== 1'b1, "sink code changed with the sink enabled");
+            check(snk_code == 5'd0 || last_sink_code == 5'd0, "sink code changed between two levels");
+            if (snk_code == 5'd0) begin
+                check(sink_rise > sink_code_time, "sink code removed without a pulse");
+                check($realtime - sink_fall >= SETTLE && $realtime - sink_fall <= PERIOD,
+                      $sformatf("sink code removed %0.1f us after its enable fell", ($realtime - sink_fall) / 1000.0));
             end
+        end
+        if (snk_code != 5'd0 && last_sink_code == 5'd0)
+            arrivals++;
+        last_sink_code = snk_code;
+        sink_code_time = $realtime;
+    end
+
+    always @(src_code) begin
+        if (rstn === 1'b1) begin
+            check(at_edge(1'b0), "source code changed away from a falling edge");
+            check(src_en !== 1'b1, "source code changed with the source enabled");
+            check(src_code == 5'd0 || last_source_code == 5'd0, "source code changed between two levels");
+            if (src_code == 5'd0) begin
+                check(source_rise > source_code_time, "source code removed without a pulse");
+                check($realtime - source_fall >= SETTLE && $realtime - source_fall <= PERIOD,
+                      $sformatf("source code removed %0.1f us after its enable fell", ($realtime - source_fall) / 1000.0));
+            end
+        end
+        if (src_code != 5'd0 && last_source_code == 5'd0)
+            arrivals++;
+        last_source_code = src_code;
+        source_code_time = $realtime;
+    end
+
+    always @(ret_vdd) begin
+        if (rstn === 1'b1) begin
+            check(at_edge(1'b0), "RET switched away from a falling edge");
+            check(snk_en !== 1'b1 && src_en !== 1'b1, "RET switched with an enable high");
+        end
+        ret_time = $realtime;
+    end
+
+    always @(posedge snk_en) begin
+        check(rstn === 1'b1, "sink enabled in reset");
+        check(at_edge(1'b1), "sink enabled away from a rising edge");
+        check(snk_code != 5'd0 && $realtime - sink_code_time >= SETTLE && $realtime - sink_code_time <= PERIOD,
+              $sformatf("sink enabled %0.1f us after its code %0d arrived",
+                        ($realtime - sink_code_time) / 1000.0, snk_code));
+        check($realtime - ret_time >= SETTLE, "sink enabled less than 2 us after RET switched");
+        sink_rise = $realtime;
+    end
+
+    always @(negedge snk_en) begin
+        if (rstn === 1'b1) begin
+            check(at_edge(1'b1), "sink enable fell away from a rising edge");
+            widths = {widths, $sformatf("-%0.3f ", ($realtime - sink_rise) / 1000.0)};
+        end
+        sink_fall = $realtime;
+    end
+
+    always @(posedge src_en) begin
+        check(rstn === 1'b1, "source enabled in reset");
+        check(at_edge(1'b1), "source enabled away from a rising edge");
+        check(src_code != 5'd0 && $realtime - source_code_time >= SETTLE && $realtime - source_code_time <= PERIOD,
+              $sformatf("source enabled %0.1f us after its code %0d arrived",
+                        ($realtime - source_code_time) / 1000.0, src_code));
+        check($realtime - ret_time >= SETTLE, "source enabled less than 2 us after RET switched");
+        source_rise = $realtime;
+    end
+
+    always @(negedge src_en) begin
+        if (rstn === 1'b1) begin
+            check(at_edge(1'b1), "source enable fell away from a rising edge");
+            widths = {widths, $sformatf("+%0.3f ", ($realtime - source_rise) / 1000.0)};
+        end
+        source_fall = $realtime;
+    end
+
+    // the readout lets go at the falling edge in READ_DECIDE, under the strobe
+    always @(rdo_conn) begin
+        if (rstn === 1'b1) begin
+            if (rdo_conn === 1'b1)
+                check(at_edge(1'b1) && cmp_strobe === 1'b0, "readout connected away from a rising edge");
+            else
+                check(at_edge(1'b0) && cmp_strobe === 1'b1, "readout released away from a falling edge under the strobe");
+        end
+    end
+
+    // a decision to stop or to give up shows no code
+    always @(posedge pd) begin
+        if (rstn === 1'b1)
+            check(!active_since_strobe, "code or enable after the reading that ended the run");
+    end
+
+    // once a cycle
+    always @(posedge clk) begin
+        #(PERIOD / 4.0);
+        if (rstn === 1'b1 && cmp_strobe === 1'b1) begin
+            check(last_strobe === 1'b0, "strobe longer than one cycle");
+            check(rdo_rst === last_rst && rdo_conn === last_conn, "readout changed under the strobe");
         end
 
         // trace
         if (pd === 1'b0) begin
-            if (snk_code != 5'd0)
+            if (snk_en === 1'b1)
                 trace = {trace, "-"};
-            else if (src_code != 5'd0)
+            else if (src_en === 1'b1)
                 trace = {trace, "+"};
             else if (cmp_strobe === 1'b1)
                 trace = {trace, reading(cmp_hi, cmp_lo, rdo_rst === 1'b1)};
@@ -149,15 +301,34 @@ module minstim_ctrl_tb;
         last_strobe = cmp_strobe;
     end
 
-    // strobe order
+    // strobe order, and latch outputs overwritten after a chosen strobe
+    int strobes = 0;
+    int overwrite_at = -1;
+    bit overwrite_early = 1'b0;
+    logic [1:0] early_reading, late_reading;
+
     always @(posedge cmp_strobe) begin
         #1;
+        active_since_strobe = 1'b0;
         check(pd === 1'b0, "strobe while powered down");
         if (rdo_conn === 1'b1)
             check(last_conn === 1'b1 && last_rst === 1'b0 && earlier_rst === 1'b1,
                   "strobe not after a reset cycle and a full connect cycle");
         else
             check(rdo_rst === 1'b1 && last_rst === 1'b1, "strobe with the readout neither connected nor held in reset");
+
+        // the early reading is in place before the trace samples it, the late one just after the
+        // falling edge that takes the decision
+        strobes++;
+        if (strobes == overwrite_at) begin
+            overwrite_at = -1;
+            #(PERIOD / 10.0);
+            if (overwrite_early)
+                {channel.held_hi, channel.held_lo} = early_reading;
+            @(negedge clk);
+            #(PERIOD / 10.0);
+            {channel.held_hi, channel.held_lo} = late_reading;
+        end
     end
 
     // sequences
@@ -169,26 +340,36 @@ module minstim_ctrl_tb;
         check(pd === 1'b1, "run did not end");
     endtask
 
+    // release in the middle of a low half, away from the edges of both register sets
+    task automatic release_reset();
+        clear_trace();
+        strobes = 0;
+        allowed_cath = 0;
+        allowed_anod = 0;
+        #(PERIOD / 4.0);
+        rstn = 1'b1;
+    endtask
+
     task automatic apply_reset(input real preset_volts, input int fault, input bit frozen);
         @(negedge clk);
         rstn = 1'b0;
         #1;
-        check(pd === 1'b1 && snk_code == 5'd0 && src_code == 5'd0 && ret_gnd === 1'b1
-              && ret_vdd === 1'b0 && busy === 1'b0 && bal_fail === 1'b0, "outputs not safe in reset");
+        check(pd === 1'b1 && snk_code == 5'd0 && src_code == 5'd0 && snk_en === 1'b0 && src_en === 1'b0
+              && ret_gnd === 1'b1 && ret_vdd === 1'b0 && busy === 1'b0 && bal_fail === 1'b0,
+              "outputs not safe in reset");
         channel.preset(preset_volts);
         channel.fault = fault;
         channel.frozen = frozen;
         repeat (2) @(negedge clk);
-        trace = "";
-        allowed_cath = 0;
-        allowed_anod = 0;
-        rstn = 1'b1;
+        release_reset();
     endtask
 
     task automatic recover(input string expected, input real final_volts, input bit expect_fail);
         @(negedge clk);
         wait_power_down(RUN_LIMIT);
         check(trace == expected, $sformatf("recovery trace %s, expected %s", trace, expected));
+        check(widths == trace_widths(expected),
+              $sformatf("recovery pulse widths %s, expected %s", widths, trace_widths(expected)));
         check(bal_fail === expect_fail, $sformatf("BAL_FAIL %b after recovery", bal_fail));
         if (!expect_fail)
             check((channel.present_voltage() - final_volts) < 0.1 * MILLIVOLT
@@ -223,7 +404,8 @@ module minstim_ctrl_tb;
         real residual;
         case_name = name;
         channel.preset(start_volts);
-        trace = "";
+        clear_trace();
+        strobes = 0;
         allowed_cath = cath;
         allowed_anod = anod;
         pulse_start(cath, anod);
@@ -252,6 +434,8 @@ module minstim_ctrl_tb;
         wait_power_down(RUN_LIMIT);
         check(trace == {phases(cath, anod), expected},
               $sformatf("trace %s, expected %s", trace, {phases(cath, anod), expected}));
+        check(widths == trace_widths({phases(cath, anod), expected}),
+              $sformatf("pulse widths %s, expected %s", widths, trace_widths({phases(cath, anod), expected})));
         check(bal_fail === expect_fail, $sformatf("BAL_FAIL %b at the end", bal_fail));
         check((channel.present_voltage() - residual_volts) < 0.1 * MILLIVOLT
               && (residual_volts - channel.present_voltage()) < 0.1 * MILLIVOLT,
@@ -285,13 +469,34 @@ module minstim_ctrl_tb;
         #(cycles * PERIOD);
         rstn = 1'b0;
         #1;
-        check(pd === 1'b1 && snk_code == 5'd0 && src_code == 5'd0 && ret_gnd === 1'b1
-              && ret_vdd === 1'b0 && busy === 1'b0, "outputs not safe at once in reset");
+        check(pd === 1'b1 && snk_code == 5'd0 && src_code == 5'd0 && snk_en === 1'b0 && src_en === 1'b0
+              && ret_gnd === 1'b1 && ret_vdd === 1'b0 && busy === 1'b0, "outputs not safe at once in reset");
         repeat (2) @(negedge clk);
-        trace = "";
-        allowed_cath = 0;
-        allowed_anod = 0;
-        rstn = 1'b1;
+        release_reset();
+    endtask
+
+    // reset 2 us after a code arrives, before its enable: arrival 1 is the cathodic code in the wake
+    // cycle, 2 the anodic code in the gap, 3 the first balance code
+    task automatic reset_while_settling(input string name, input int cath, input int anod, input int arrival);
+        int first;
+        case_name = name;
+        channel.preset(0.0);
+        clear_trace();
+        strobes = 0;
+        allowed_cath = cath;
+        allowed_anod = anod;
+        first = arrivals;
+        pulse_start(cath, anod);
+        wait (arrivals == first + arrival);
+        #(SETTLE);
+        check((snk_code != 5'd0 || src_code != 5'd0) && snk_en === 1'b0 && src_en === 1'b0,
+              "no code settling, or an enable already high");
+        rstn = 1'b0;
+        #1;
+        check(pd === 1'b1 && snk_code == 5'd0 && src_code == 5'd0 && snk_en === 1'b0 && src_en === 1'b0
+              && ret_gnd === 1'b1 && ret_vdd === 1'b0 && busy === 1'b0, "outputs not safe at once in reset");
+        repeat (2) @(negedge clk);
+        release_reset();
     endtask
 
     task automatic fresh_start();
@@ -439,11 +644,63 @@ module minstim_ctrl_tb;
         recover({".ricL+", repeated("rcL+", 39), "rcLF"}, 0.0, 1'b1);
         lockout();
 
+        // reset while a code settles, ahead of each kind of pulse
+        fresh_start();
+        reset_while_settling("reset in the wake cycle 31/31", 31, 31, 1);
+        recover(".ricID", 0.0, 1'b0);
+
+        reset_while_settling("reset in the gap 10/10", 10, 10, 2);
+        recover({".ricL+", repeated("rcL+", 3), "rcI++rcID"}, -32.0 * MILLIVOLT, 1'b0);
+
+        reset_while_settling("reset ahead of a source balance pulse 28/18", 28, 18, 3);
+        recover({".ricL+", repeated("rcL+", 3), "rcI++rcID"}, -32.0 * MILLIVOLT, 1'b0);
+
+        reset_while_settling("reset ahead of a sink balance pulse 18/28", 18, 28, 3);
+        recover({".ricH-", repeated("rcH-", 3), "rcI--rcID"}, 32.0 * MILLIVOLT, 1'b0);
+
+        // latch outputs that change after the falling edge move neither the code nor the pulse
+        fresh_start();
+        overwrite_at = 1;
+        overwrite_early = 1'b0;
+        late_reading = 2'b10;
+        stimulate("high after a low decision 28/18", 28, 18, 0.0, {repeated("rcL+", 4), "rcI++rcID"},
+                  -32.0 * MILLIVOLT, 1'b0);
+
+        overwrite_at = 5;
+        overwrite_early = 1'b0;
+        late_reading = 2'b01;
+        stimulate("low after an inside decision 28/18", 28, 18, 0.0, {repeated("rcL+", 4), "rcI++rcID"},
+                  -32.0 * MILLIVOLT, 1'b0);
+
+        // giving up where a balance code would settle shows no code
+        overwrite_at = 1;
+        overwrite_early = 1'b1;
+        early_reading = 2'b11;
+        late_reading = 2'b01;
+        stimulate("low after a failing decision 28/18", 28, 18, 0.0, "rcBF", -80.0 * MILLIVOLT, 1'b1);
+
+        // the same for the check from reset
+        case_name = "high after a clear check";
+        overwrite_at = 1;
+        overwrite_early = 1'b0;
+        late_reading = 2'b10;
+        apply_reset(0.0, channel.HEALTHY, 1'b0);
+        recover(".ricID", 0.0, 1'b0);
+
+        case_name = "inside after a failing check";
+        overwrite_at = 1;
+        overwrite_early = 1'b1;
+        early_reading = 2'b11;
+        late_reading = 2'b00;
+        apply_reset(0.0, channel.HEALTHY, 1'b0);
+        recover(".rbF", 0.0, 1'b1);
+        lockout();
+
         // START held high gives one pulse, and the next needs a new rising edge
         fresh_start();
         case_name = "START held";
         channel.preset(0.0);
-        trace = "";
+        clear_trace();
         allowed_cath = 28;
         allowed_anod = 18;
         @(negedge clk);

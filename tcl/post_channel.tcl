@@ -19,17 +19,10 @@ foreach high $top low $return {
     lappend capacitor [expr {$high - $low}]
 }
 
-# a driver is active while any of its code lines is high
+# a driver delivers to the electrode while its enable is high; its code lines lead and trail the
+# enable by half a clock cycle
 foreach side {snk src} {
-    set lines {}
-    foreach bit {0 1 2 3 4} {
-        lappend lines [measure::vector $plots v($side$bit)]
-    }
-    set active {}
-    foreach b0 [lindex $lines 0] b1 [lindex $lines 1] b2 [lindex $lines 2] b3 [lindex $lines 3] b4 [lindex $lines 4] {
-        lappend active [expr {max($b0, $b1, $b2, $b3, $b4)}]
-    }
-    set pulses($side) [measure::intervals $times $active [expr {$vdig / 2.0}]]
+    set pulses($side) [measure::intervals $times [measure::vector $plots v(${side}_en)] [expr {$vdig / 2.0}]]
 }
 
 # phases last 200 us, balance pulses 10 us

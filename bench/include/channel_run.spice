@@ -35,14 +35,14 @@ aadc [clock rstn start hi lo cath4 cath3 cath2 cath1 cath0 anod4 anod3 anod2 ano
 + [dclock drstn dstart dhi dlo dcath4 dcath3 dcath2 dcath1 dcath0 danod4 danod3 danod2 danod1 danod0] input_bridge
 .model input_bridge adc_bridge(in_low={vdig / 2} in_high={vdig / 2})
 actrl [dclock drstn dstart dhi dlo dcath4 dcath3 dcath2 dcath1 dcath0 danod4 danod3 danod2 danod1 danod0]
-+ [dpd dsnk4 dsnk3 dsnk2 dsnk1 dsnk0 dsrc4 dsrc3 dsrc2 dsrc1 dsrc0 dret_vdd dret_gnd drst dconn dstrobe dbusy dfail] controller
++ [dpd dsnk4 dsnk3 dsnk2 dsnk1 dsnk0 dsrc4 dsrc3 dsrc2 dsrc1 dsrc0 dsnk_en dsrc_en dret_vdd dret_gnd drst dconn dstrobe dbusy dfail] controller
 .model controller d_cosim simulation="$ROOT/build/cosim/minstim_ctrl_cosim.so"
-adac [dpd dsnk4 dsnk3 dsnk2 dsnk1 dsnk0 dsrc4 dsrc3 dsrc2 dsrc1 dsrc0 dret_vdd dret_gnd drst dconn dstrobe dbusy dfail]
-+ [pd snk4 snk3 snk2 snk1 snk0 src4 src3 src2 src1 src0 ret_vdd ret_gnd rdo_rst rdo_conn strobe busy fail] output_bridge
+adac [dpd dsnk4 dsnk3 dsnk2 dsnk1 dsnk0 dsrc4 dsrc3 dsrc2 dsrc1 dsrc0 dsnk_en dsrc_en dret_vdd dret_gnd drst dconn dstrobe dbusy dfail]
++ [pd snk4 snk3 snk2 snk1 snk0 src4 src3 src2 src1 src0 snk_en src_en ret_vdd ret_gnd rdo_rst rdo_conn strobe busy fail] output_bridge
 .model output_bridge dac_bridge(out_low=0 out_high={vdig} t_rise=1n t_fall=1n)
 
 * the channel
-xchannel elec ret ibias pd snk0 snk1 snk2 snk3 snk4 src0 src1 src2 src3 src4 ret_vdd ret_gnd rdo_rst rdo_conn strobe hi lo vdig vdd 0 minstim
+xchannel elec ret ibias pd snk0 snk1 snk2 snk3 snk4 src0 src1 src2 src3 src4 snk_en src_en ret_vdd ret_gnd rdo_rst rdo_conn strobe hi lo vdig vdd 0 minstim
 
 * electrode load
 vload elec elec_load 0
@@ -54,12 +54,12 @@ cdouble cap_top ret 500n
 
 .control
 set filetype=ascii
-save time v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
+save time v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(snk_en) v(src_en) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
 * ngspice's default tolerance for this long run: at each corner it gave the same balance pulses,
 * and figures within 0.01%, as the sign-off's 1e-4 (design failures log, Simulation time)
 option reltol=1e-3
 * the run ends 25 us after the residual's instant, 1 ms after the anodic phase; with steps of up to
 * 1 us instead of 0.5 us and an end at 1.7 ms, every corner gave the same figures to five digits
 tran 0.2u 1.57m 0 1u
-write channel.raw v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
+write channel.raw v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(snk_en) v(src_en) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
 .endc
