@@ -25,18 +25,18 @@ rect metal2 [expr {[fx nmirror 1] - 0.15}] [py nmirror 1] [expr {[fx nmirror 1] 
 rect metal2 10.245 [expr {$ib_y - 0.5}] [expr {[fx nmirror 1] + 0.15}] [expr {$ib_y + 0.5}]
 pin IB metal2 12 [expr {$ib_y - 0.5}] 14 [expr {$ib_y + 0.5}]
 
-# input pair, ABBAABBA over BAABBAAB, in two rows within the latch-up reach of their rings
+# input pair, ABBA over BAAB, in two rows within the latch-up reach of their rings
 foreach y $pair_rows row {1 2} {
-    matched pair$row nfet 64 $y 25 10 8
+    matched pair$row nfet 64 $y 25 20 4
     if {$row == 2} {
-        set strips {n1 {2 6} n2 {0 4 8}}
-        set fingers {INN {2 3 6 7} INP {1 4 5 8}}
+        set strips {n1 {2} n2 {0 4}}
+        set fingers {INN {2 3} INP {1 4}}
     } else {
-        set strips {n1 {0 4 8} n2 {2 6}}
-        set fingers {INN {1 4 5 8} INP {2 3 6 7}}
+        set strips {n1 {0 4} n2 {2}}
+        set fingers {INN {1 4} INP {2 3}}
     }
     strap pair$row [dict get $strips n1] 22.5 [expr {$y - 11}] 105.5 [expr {$y - 5}]
-    strap pair$row {1 3 5 7} 32.5 [expr {$y - 3}] 95.5 [expr {$y + 3}]
+    strap pair$row {1 3} 32.5 [expr {$y - 3}] 95.5 [expr {$y + 3}]
     strap pair$row [dict get $strips n2] 22.5 [expr {$y + 5}] 105.5 [expr {$y + 11}]
     foreach j [dict get $fingers INN] {
         via [fx pair$row $j] [py pair$row 1] 1 2
@@ -46,7 +46,7 @@ foreach y $pair_rows row {1 2} {
     }
     set top [py pair$row 1]
     set bottom [py pair$row -1]
-    rect metal2 4.5 [expr {$top - 0.23}] [expr {[fx pair$row 8] + 0.3}] [expr {$top + 0.23}]
+    rect metal2 4.5 [expr {$top - 0.23}] [expr {[fx pair$row 4] + 0.3}] [expr {$top + 0.23}]
     via 5 $top 2 3
     rect metal2 [expr {[fx pair$row 1] - 0.3}] [expr {$bottom - 0.23}] 129.8 [expr {$bottom + 0.23}]
     via 129.3 $bottom 2 3
@@ -79,26 +79,26 @@ foreach {x high offset} [list 44 [expr {$load_y - 4}] -8 84 [expr {$load_y - 4}]
     }
 }
 
-# load mirror, ABBAABBA, gates from below
-matched load pfet 64 $load_y 20 12 8
-gatebar load -1 1 8
-foreach k {0 4 8} {
+# load mirror, ABBAABBAABBAABBA, gates from below
+matched load pfet 64 $load_y 20 6 16
+gatebar load -1 1 16
+foreach k {0 4 8 12 16} {
     tie load $k -1
 }
-strap load {0 4 8} 14.5 [expr {$load_y - 6}] 113.5 [expr {$load_y - 2}]
-strap load {2 6} 38 $load_y 129.8 [expr {$load_y + 4}]
-strap load {1 3 5 7} [ringx load -1] [expr {$load_y + 5.5}] 135.25 [expr {$load_y + 9.5}]
+strap load {0 4 8 12 16} 13.2 [expr {$load_y - 6}] 114.8 [expr {$load_y - 2}]
+strap load {2 6 10 14} 25.8 $load_y 129.8 [expr {$load_y + 4}]
+strap load {1 3 5 7 9 11 13 15} 2 [expr {$load_y + 5.5}] 135.25 [expr {$load_y + 9.5}]
 via [ringx load -1] [expr {$load_y + 7.5}] 1 2
 via [ringx load 1] [expr {$load_y + 7.5}] 1 2
 pin VDD metal2 2 [expr {$load_y + 5.5}] 4 [expr {$load_y + 9.5}]
 
 # second stage
-mos stage2 pfet 185.1 $load_y 20 12 8
-gatebar stage2 -1 1 8
-strap stage2 {0 2 4 6 8} 133.5 [expr {$load_y + 4}] [ringx stage2 1] [expr {$load_y + 9.5}]
+mos stage2 pfet 183.94 $load_y 20 6 16
+gatebar stage2 -1 1 16
+strap stage2 {0 2 4 6 8 10 12 14 16} 133.2 [expr {$load_y + 4}] [ringx stage2 1] [expr {$load_y + 9.5}]
 via [ringx stage2 -1] [expr {$load_y + 6.75}] 1 2
 via [ringx stage2 1] [expr {$load_y + 6.75}] 1 2
-strap stage2 {1 3 5 7} 130.5 [expr {$load_y - 8}] 228 [expr {$load_y + 2}]
+strap stage2 {1 3 5 7 9 11 13 15} 130.5 [expr {$load_y - 8}] 228.5 [expr {$load_y + 2}]
 foreach j {1 2 3 4 5} {
     via [fx stage2 $j] [py stage2 -1] 1 2
 }
@@ -166,30 +166,46 @@ via $loop_x [py hold 1] 1 2
 set loop_y [expr {$load_y + 5.3}]
 rect metal2 [expr {$loop_x - 0.07}] [py hold 1] [expr {$loop_x + 0.07}] $loop_y
 
-# hold logic, pmos bias and upper cascode gate driver, a lower row under a channel and a pmos
-# row over it. The two capacitors sit over the short end of the pmos row, and their plates
-# reach the tracks on fourth metal.
-set lower_edge 22.5
+# hold logic, settle detector, pmos bias and the two cascode gate drivers, a lower row under
+# a channel and a pmos row over it. The three capacitors sit over the short end of the pmos
+# row, and their plates reach the tracks on fourth metal.
+set lower_edge 26
 set track_pitch 0.75
 
 # channel tracks, lowest first
 set hold_tracks {
     GND
     IB
+    settle_tail
+    settled_low
     upper_mid
+    dummy_low
     late_mid
-    pbias
+    INN
     INP
-    PDB
+    pbias
+    settle_out
+    settled_b
+    settled
+    connect_b
+    connect
+    upper_on
+    handover_b
+    dummy_b
+    dummy
     VCU
+    VCD
     start
     release_b
     loop_on
     start_b
     RUN
+    EN
     ready
     unready
+    PDB
     upper_high
+    dummy_high
     VDD
 }
 set first_track [expr {$lower_edge + 1.1}]
@@ -200,18 +216,31 @@ track_heights hold $hold_tracks $first_track $track_pitch {}
 set x 211.4
 set row_top {}
 foreach {name w l strips gates} {
-    pd_out       4   0.5  {- VDD}                {PDB}
-    upper_source 20  10   {VDD upper_high VDD}   {pbias -}
-    bias_p       10  10   {pbias VDD}            {-}
-    pd_pbias     1   0.5  {pbias VDD}            {PDB}
-    upper_p      8   0.5  {upper_high VCU}       {start}
-    pd_upper     1   0.5  {VCU VDD}              {PDB}
-    late_p       2   0.5  {release_b VDD}        {start}
-    late_inv_p   4   0.5  {loop_on VDD}          {release_b}
-    start_inv_p  2   0.5  {start VDD}            {start_b}
-    start_p      2   0.5  {VDD start_b VDD}      {RUN ready}
-    ready_inv_p  2   0.5  {ready VDD}            {unready}
-    ready_p      8   0.5  {unready VDD}          {INP}
+    pd_out        4   0.5  {- VDD}                {PDB}
+    upper_source  2   2    {VDD upper_high}       {pbias}
+    bias_p        10  10   {pbias VDD}            {-}
+    pd_pbias      1   0.5  {pbias VDD}            {PDB}
+    upper_p       8   0.5  {upper_high VCU}       {connect}
+    pd_upper      1   0.5  {VCU VDD}              {PDB}
+    pd_dummy      1   0.5  {VCD VDD}              {PDB}
+    dummy_p       8   0.5  {VCD dummy_high}       {dummy}
+    dummy_source  2   2    {dummy_high VDD}       {pbias}
+    late_p        2   0.5  {release_b VDD}        {start}
+    late_inv_p    4   0.5  {loop_on VDD}          {release_b}
+    start_inv_p   2   0.5  {start VDD}            {start_b}
+    start_p       2   0.5  {VDD start_b VDD}      {RUN ready}
+    ready_inv_p   2   0.5  {ready VDD}            {unready}
+    ready_p       8   0.5  {unready VDD}          {INP}
+    settle_load   2   10   {settle_out VDD}       {pbias}
+    settled_p     4   0.5  {settled_b - VDD}      {settle_out settled}
+    settled_reset 2   0.5  {settled_b VDD}        {start}
+    settled_inv_p 2   0.5  {settled VDD}          {settled_b}
+    connect_p     2   0.5  {VDD connect_b VDD}    {EN settled}
+    connect_inv_p 2   0.5  {connect VDD}          {connect_b}
+    upper_on_p    1   4    {upper_on VDD}         {VCU}
+    handover_p    2   0.5  {VDD handover_b VDD}   {connect upper_on}
+    dummy_req_p   2   0.5  {VDD dummy_b VDD}      {start handover_b}
+    dummy_inv_p   2   0.5  {dummy VDD}            {dummy_b}
 } {
     set right [device_group hold $name pfet $w $l $strips $gates $x $upper_edge -1]
     lappend row_top [list $name [expr {$x - 0.5}] [expr {$right + 0.5}] [expr {$w + 2.5}]]
@@ -220,27 +249,39 @@ foreach {name w l strips gates} {
 set right_x $x
 
 # lower row, each device from its left ring at x, where none of its stubs meets one from the
-# pmos row
+# pmos row. The settle pair stands side by side in one orientation, drains on the left.
 foreach {name type w l x strips gates} {
-    upper_n      nfet 4   0.5  212.2   {VCU upper_mid}        {start}
-    late_n       nfet 2   0.5  215.13  {release_b late_mid}   {start}
-    late_inv_n   nfet 1   4    218.06  {loop_on GND}          {release_b}
-    start_inv_n  nfet 1   0.5  224.49  {start GND}            {start_b}
-    start_n      nfet 2   0.5  227.42  {start_b - GND}        {RUN ready}
-    ready_inv_n  nfet 1   0.5  231.14  {ready GND}            {unready}
-    ready_n      nfet 1   4    234.07  {unready GND}          {INP}
-    upper_limit  nfet 20  10   240.5   {GND upper_mid}        {IB}
-    bias_limits  nfet 5   10   252.93  {pbias GND late_mid}   {IB -}
+    upper_n        nfet 4   0.5  211.8   {VCU upper_mid}              {connect}
+    limits         nfet 6   1    214.73  {upper_mid GND dummy_low}    {IB -}
+    dummy_n        nfet 4   0.5  219.45  {dummy_low VCD}              {dummy}
+    late_n         nfet 2   0.5  222.38  {release_b late_mid}         {start}
+    late_inv_n     nfet 1   4    225.31  {loop_on GND}                {release_b}
+    start_inv_n    nfet 1   0.5  231.74  {start GND}                  {start_b}
+    start_n        nfet 2   0.5  235.31  {start_b - GND}              {RUN ready}
+    ready_inv_n    nfet 1   0.5  239.03  {ready GND}                  {unready}
+    ready_n        nfet 1   4    241.96  {unready GND}                {INP}
+    bias_limits    nfet 5   10   248.39  {pbias GND late_mid}         {IB -}
+    settle_limits  nfet 2   10   271.11  {settle_tail GND settled_low} {IB -}
+    settle_outd    nfet 20  4    293.83  {settle_out settle_tail}     {INN}
+    settle_repd    nfet 25  4    300.26  {VDD settle_tail}            {INP}
+    settled_switch nfet 1   0.5  306.69  {settled_b settled_low}      {start}
+    settled_inv_n  nfet 1   0.5  309.62  {settled GND}                {settled_b}
+    connect_n      nfet 2   0.5  312.55  {connect_b - GND}            {EN settled}
+    connect_inv_n  nfet 1   0.5  316.27  {connect GND}                {connect_b}
+    upper_on_n     nfet 4   0.5  319.2   {upper_on GND}               {VCU}
+    handover_n     nfet 2   0.5  322.13  {handover_b - GND}           {connect upper_on}
+    dummy_req_n    nfet 2   0.5  325.85  {dummy_b - GND}              {start handover_b}
+    dummy_inv_n    nfet 1   0.5  329.57  {dummy GND}                  {dummy_b}
 } {
     set right [device_group hold $name $type $w $l $strips $gates $x $lower_edge 1]
 }
 set right_x [expr {max($right_x, $right)}]
 
-# the capacitors follow over the short pmos devices after upper_source, and outside nets enter
-# at the channel's ends
-set x [lindex [lsearch -inline -index 0 $row_top upper_source] 2]
+# the capacitors follow over the short pmos devices after ready_p, and outside nets enter at
+# the channel's ends
+set x [lindex [lsearch -inline -index 0 $row_top ready_p] 2]
 set placed {}
-foreach {name w top_net bottom_net} {upper_c 14 VCU VDD late_c 8 release_b GND} {
+foreach {name w top_net bottom_net} {upper_c 14 VCU VDD dummy_c 14 VCD VDD late_c 8 release_b GND} {
     set half [expr {$w / 2.0 + 0.93}]
     set x [expr {$x + 1.5 + $half}]
     set height 0
@@ -256,16 +297,19 @@ foreach {name w top_net bottom_net} {upper_c 14 VCU VDD late_c 8 release_b GND} 
     set x [expr {$x + $half}]
 }
 set right_x [expr {max($right_x, $x) + 1.5}]
-foreach {net x} [list INP 209 VDD 209.4 GND 209.8 IB 210.6 loop_on $right_x \
-        RUN [expr {$right_x - 1}] PDB [expr {$right_x - 1}] VCU [expr {$right_x - 1}]] {
+foreach {net x} [list INP 209 VDD 209.4 GND 209.8 IB 210.6 INN 211.2 loop_on $right_x] {
     reach hold $net $x
+}
+foreach net {RUN EN PDB VCU VCD} {
+    reach hold $net [expr {$right_x - 1}]
 }
 lay_tracks hold
 stubs hold
 
 # gates joined on the channel side, bias_p as a diode
-gatebar bias_limits 1 1 2
-gatebar upper_source -1 1 2
+foreach name {limits bias_limits settle_limits} {
+    gatebar $name 1 1 2
+}
 gatebar bias_p -1 1 1
 tie bias_p 0 -1
 
@@ -292,7 +336,7 @@ set x [sx pd_out 0]
 via $x [param pd_out y] 1 4
 rect metal4 [expr {$x - 0.3}] [param pd_out y] [expr {$x + 0.3}] $out_y
 
-# outside nets, with bias, ground and the input along the bottom edge, the supply from the
+# outside nets, with bias, ground and both inputs along the bottom edge, the supply from the
 # stage2 ring and the hold-pair gate down the right edge
 rect metal2 7.35 [expr {$ib_y - 0.5}] 10.245 [expr {$ib_y + 0.5}]
 rect metal2 7.35 -1.15 7.65 [expr {$ib_y - 0.5}]
@@ -306,12 +350,16 @@ rect metal3 128.8 1.8 129.8 [py pair1 -1]
 via 129.3 2 2 3
 rect metal2 129.3 1.85 209.15 2.15
 column hold INP 209 2
+rect metal3 4.5 -0.45 5.5 [py pair1 1]
+rect metal3 4.5 -0.45 211.45 -0.05
+via 211.2 -0.25 2 3
+column hold INN 211.2 -0.25
 via 209.4 [ringy stage2 -1] 1 2
 column hold VDD 209.4 [ringy stage2 -1]
 rect metal2 [expr {$loop_x - 0.07}] [expr {$loop_y - 0.15}] [expr {$right_x + 0.15}] [expr {$loop_y + 0.15}]
 column hold loop_on $right_x $loop_y
 check_stubs hold
-foreach net {RUN PDB VCU} {
+foreach net {RUN EN PDB VCU VCD} {
     set y $track(hold,$net)
     pin $net metal3 [expr {$right_x - 1.5}] [expr {$y - 0.2}] [expr {$right_x - 0.65}] [expr {$y + 0.2}]
 }
