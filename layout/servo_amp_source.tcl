@@ -185,6 +185,7 @@ set hold_tracks {
     INP
     pbias
     settle_out
+    settle_diode
     settled_b
     settled
     connect_b
@@ -231,7 +232,7 @@ foreach {name w l strips gates} {
     start_p       2   0.5  {VDD start_b VDD}      {RUN ready}
     ready_inv_p   2   0.5  {ready VDD}            {unready}
     ready_p       8   0.5  {unready VDD}          {INP}
-    settle_load   2   10   {settle_out VDD}       {pbias}
+    settle_load   20  2    {settle_diode VDD settle_out VDD settle_diode} {settle_diode settle_diode settle_diode settle_diode}
     settled_p     4   0.5  {settled_b - VDD}      {settle_out settled}
     settled_reset 2   0.5  {settled_b VDD}        {start}
     settled_inv_p 2   0.5  {settled VDD}          {settled_b}
@@ -262,16 +263,16 @@ foreach {name type w l x strips gates} {
     ready_n        nfet 1   4    241.96  {unready GND}                {INP}
     bias_limits    nfet 5   10   248.39  {pbias GND late_mid}         {IB -}
     settle_limits  nfet 2   10   271.11  {settle_tail GND settled_low} {IB -}
-    settle_outd    nfet 20  4    293.83  {settle_out settle_tail}     {INN}
-    settle_repd    nfet 25  4    300.26  {VDD settle_tail}            {INP}
-    settled_switch nfet 1   0.5  306.69  {settled_b settled_low}      {start}
-    settled_inv_n  nfet 1   0.5  309.62  {settled GND}                {settled_b}
-    connect_n      nfet 2   0.5  312.55  {connect_b - GND}            {EN settled}
-    connect_inv_n  nfet 1   0.5  316.27  {connect GND}                {connect_b}
-    upper_on_n     nfet 4   0.5  319.2   {upper_on GND}               {VCU}
-    handover_n     nfet 2   0.5  322.13  {handover_b - GND}           {connect upper_on}
-    dummy_req_n    nfet 2   0.5  325.85  {dummy_b - GND}              {start handover_b}
-    dummy_inv_n    nfet 1   0.5  329.57  {dummy GND}                  {dummy_b}
+    settle_outd    nfet 16  4    293.83  {settle_out settle_tail}     {INN}
+    settle_repd    nfet 24  4    300.26  {settle_diode settle_tail}   {INP}
+    settled_switch nfet 1   0.5  307.69  {settled_b settled_low}      {start}
+    settled_inv_n  nfet 1   0.5  310.62  {settled GND}                {settled_b}
+    connect_n      nfet 2   0.5  313.55  {connect_b - GND}            {EN settled}
+    connect_inv_n  nfet 1   0.5  317.27  {connect GND}                {connect_b}
+    upper_on_n     nfet 4   0.5  320.20   {upper_on GND}               {VCU}
+    handover_n     nfet 2   0.5  323.13  {handover_b - GND}           {connect upper_on}
+    dummy_req_n    nfet 2   0.5  326.85  {dummy_b - GND}              {start handover_b}
+    dummy_inv_n    nfet 1   0.5  330.57  {dummy GND}                  {dummy_b}
 } {
     set right [device_group hold $name $type $w $l $strips $gates $x $lower_edge 1]
 }

@@ -56,13 +56,13 @@ xupper_p VCU connect_b upper_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2
 xupper_n VCU connect_b upper_low GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xupper_sink upper_low IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xupper_c VCU GND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* settle detector: a 1:1.25 pair in weak inversion on 1 uA with a mirror load, so it trips once
-* the common drain has come within about 8 mV of the replica drain (about 2 mV sigma). It stays
-* biased while idle, because a tail switched on with the code glitched its output and set the
-* flag at once.
+* settle detector: a 1:1.5 pair in weak inversion on 1 uA with a mirror load, so it trips once the
+* common drain has come within about 15 mV of the replica drain, over six sigma of its own offset.
+* It stays biased while idle, because a tail switched on with the code glitched its output and set
+* the flag at once.
 xsettle_tail settle_tail pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=10 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xsettle_outd settle_out INN settle_tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=12 as=12 pd=41.2 ps=41.2
-xsettle_repd settle_diode INP settle_tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=25 l=4 ad=15 as=15 pd=51.2 ps=51.2
+xsettle_outd settle_out INN settle_tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xsettle_repd settle_diode INP settle_tail VDD sky130_fd_pr__pfet_g5v0d10v5 w=24 l=4 ad=14.4 as=14.4 pd=49.2 ps=49.2
 xsettle_load_d settle_diode settle_diode GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=6 as=6 pd=21.2 ps=21.2
 xsettle_load_o settle_out settle_diode GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=10 ad=6 as=6 pd=21.2 ps=21.2
 * settled flag, held once set until the code goes, so a pulse that runs out of headroom is never

@@ -51,15 +51,15 @@ xupper_p VCU connect upper_high VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=4.
 xupper_n VCU connect upper_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xupper_limit upper_mid IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as=3.6 pd=13.2 ps=13.2
 xupper_c VCU VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-* settle detector, the mirror image of the sink side's, with a long pair and short loads: the pair's
-* gate-source voltage then exceeds the loads' by about 0.25 V, which keeps the pair in saturation
-* with its gates 0.1 V under VDD at 2.5 V. With the sink side's sizes it sat in triode at sf,
-* 2.5 V, 0 C and the flag never set.
+* settle detector, the mirror image of the sink side's, with wide loads in weak inversion: their
+* source-gate voltage stays about 0.2 V under the pair's gate-source voltage, which keeps the pair
+* in saturation with its gates 0.1 V under VDD at 2.5 V. With a current load from pbias the pair
+* sat in triode at sf, 2.5 V, 0 C and the flag never set.
 xsettle_tail settle_tail IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=1.2 as=1.2 pd=5.2 ps=5.2
-xsettle_outd settle_out INN settle_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=2.4 as=2.4 pd=9.2 ps=9.2
-xsettle_repd settle_diode INP settle_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=20 ad=3 as=3 pd=11.2 ps=11.2
-xsettle_load_d settle_diode settle_diode VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
-xsettle_load_o settle_out settle_diode VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=12 as=12 pd=41.2 ps=41.2
+xsettle_outd settle_out INN settle_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=9.6 as=9.6 pd=33.2 ps=33.2
+xsettle_repd settle_diode INP settle_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=14.4 as=14.4 pd=49.2 ps=49.2
+xsettle_load_d settle_diode settle_diode VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=24 as=24 pd=81.2 ps=81.2
+xsettle_load_o settle_out settle_diode VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=24 as=24 pd=81.2 ps=81.2
 * settled flag, held until the code goes; 1 uA pull-down
 xsettled_p settled_b settle_out settled_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xsettled_hold settled_mid settled VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
