@@ -87,7 +87,7 @@ core-plot: layout
 # doc/crossed_corners.csv, which this target generates, missed rows included, and the full
 # printout to build/crossed.log; the target fails when signoff sim does
 CROSSED_CORNERS := ss_4v6_0c,ss_2v5_70c,ff_2v5_70c,ff_2v5_0c,ss_2v5_0c_rc_low,ff_4v6_70c_rc_high,sf_2v5_0c,fs_2v5_70c
-CROSSED_BENCHES := fullscale stability readout wakeup
+CROSSED_BENCHES := fullscale stability readout wakeup pulse
 
 crossed: cosim model layout
 	signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \

@@ -204,7 +204,7 @@ Crossed corners and sign-off time
 Each block's shortest bench was run once at eight crossed corners of the
 specification's ranges (``crossed/crossed.toml``), and the clean-clone CI
 time was measured against its 30-minute aim. Findings 18 to 20 held; 19 is
-only partly fixed and 20 is not fixed.
+only partly fixed.
 
 .. list-table::
    :header-rows: 1
@@ -245,8 +245,103 @@ only partly fixed and 20 is not fixed.
        VDD and pfet loads taking 1.34 V, has 30 mV of drain-source voltage
        and runs in triode (79 mV at the locked ss_2v5_0c).
      - high
-     - None yet: the fix is more headroom in the drawn source servo's first
-       stage (loads of lower vsg, the second stage kept at their density).
-       Open and listed.
+     - The source servo's input pair is now w = 100 um, l = 20 um and its
+       loads w = 160 um, l = 6 um, each at its old area, and the second
+       stage keeps the loads' density. The pair has 0.17 V of drain-source
+       voltage at sf, 2.5 V, 0 C and 0.25 V at ss_2v5_0c, against 0.13 V of
+       saturation voltage.
      - ``make crossed`` (``doc/crossed_corners.csv``) and the wake-up run
        with inner nodes in the design failures log
+
+Review of the drawn core and of the pulse start
+-----------------------------------------------
+
+The drawn core was read device by device, its pulse and channel waveforms
+were read at every corner, and the changed plan for the pulse start was
+reviewed before it was built. Findings 21 to 28 held. The pulse start was
+then rebuilt as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - Every pulse start overshot: up to 754 uA over the settled current at
+       code 31 at ff, a plateau near 1 mA for about 1 us at ss, and 544 to
+       691 uA at three crossed corners. The servo left hold saturated at the
+       code-1 level.
+     - high
+     - Each driver settles at its code's full current into a dummy upper
+       cascode to the opposite rail while ELEC is not enabled, with the
+       loop closed. Two gate drivers that turn on at 30 uA and off at
+       2.5 uA, and a hand-over that releases the dummy only once the
+       electrode cascode's gate is near its rail, steer the current to ELEC
+       and back without moving the split node.
+     - ``peak_excess`` and ``balance_charge`` rows at every corner; the
+       pulse bench in ``make crossed``
+   * - 22
+     - The model's agreement figure compared the model with the code-31
+       ramp that its knee and sharpness were fitted to, so it could only
+       fail if the fit failed. On the code-1 ramp the card was off by about
+       2.3%.
+     - medium
+     - The headroom terms are fitted to the ramps of other codes, with a
+       sharpness that follows the set current, and the comparison runs on
+       the code-31 ramp that the fit never saw. The code-1 difference is
+       printed as a figure of its own.
+     - ``model_agreement`` row; ``model.code1_error_pct`` printed
+   * - 23
+     - A settling delay inside the driver would shorten every pulse: a 10 us
+       balance pulse of 400 uA with 1 to 1.5 us of settling carries 3.4 to
+       3.6 nC.
+     - high
+     - No delay in the driver. The controller presents each code and RET
+       half a clock cycle before a separate ELEC enable and removes them
+       half a cycle after it, so every pulse keeps its full length at ELEC.
+     - ``balance_charge`` row; pulse lengths at ELEC in ``make logic``
+   * - 24
+     - With a separate enable, the wake-up row would time the controller's
+       wake cycle, and an enable released with pd would open ELEC on an
+       unsettled loop.
+     - high
+     - ELEC connects at the later of the enable and the driver's settled
+       flag, which a settle detector sets once the common drain is within
+       about 15 mV of the replica drain and holds until the code goes. The
+       wakeup bench releases pd with the code and the enable present.
+       The wake-up still peaks at 0.7 to 1.2 mA on the schematic, because
+       the flag is set at the first approach (design failures log, Peak at
+       wake-up).
+     - ``wakeup`` row at every corner and at the sf crossing
+   * - 25
+     - The overshoot budget was a charge and limited no peak. RET's ramp
+       through the ELEC pin capacitance adds about 26 uA.
+     - high
+     - Budget in uA. RET switches with the code, 5 us before the enable, so
+       its ramp has ended before ELEC is enabled.
+     - ``peak_excess`` row at code 1 at every corner; RET timing in
+       ``make logic``
+   * - 26
+     - A scaled-down copy of the cascode and array cannot hand over at the
+       operating point.
+     - medium
+     - Dropped; the full-current dummy path is built instead.
+     - none needed
+   * - 27
+     - The efficiency budget used a formula other than the model's and put
+       the settling cost at 2 points.
+     - low
+     - The model bench counts 10 us of full-current settling around each
+       phase, from VDD into the dummy path.
+     - ``efficiency`` stretch row
+   * - 28
+     - The dummy path was written as a cascode to the driver's own rail,
+       through which no current can flow.
+     - low
+     - The dummy cascode goes to the opposite rail: VDD for the sink, GND
+       for the source.
+     - ``pulse`` and ``wakeup`` rows

@@ -156,13 +156,107 @@ Overshoot at codes 18 and 31
    overshoot (215 and 332 uA at code 31), but it slowed wake-up to 5.17 us at
    tt_3v3_27c, over the 5 us limit, so it was reverted. At ss_2v5_0c the same
    overshoot puts 4.5 nC into each source balance pulse instead of 4.0 nC.
-   Both rows stay open in the pending list.
+   The start from hold was then replaced by the dummy path of the next
+   section.
 
 Wake-up at ss on the extracted core
    With the core extracted, the source side woke in 5.03 us at ss_2v5_0c, over
    the 5 us limit (4.80 us on the schematic). The source loop release was cut
    from 0.15 us to about 0.06 us, which the source needs only to let the
    deselected gates settle, and the extracted figure became 4.95 us.
+
+Pulse start through a dummy path
+--------------------------------
+
+Each driver now settles at its code's full current into a dummy upper
+cascode to the opposite rail before its ELEC enable, and two ramped gates
+steer the current between the paths. The figures come from scratch copies of
+the ``pulse`` and ``wakeup`` decks with the inner nodes saved, run on the
+schematic (``signoff sim`` of the channel's configuration without its layout
+keys), at tt_3v3_27c unless a corner is named.
+
+Split node dragged at the hand-over
+   With both upper gates driven from one line at equal rates, the gates
+   crossed near 0.7 VDD, split fell by 0.7 V and its recharge through the
+   electrode cascode overshot the sink by 64 uA at code 31. On the source
+   side the dummy gate rose before the electrode cascode conducted, split
+   followed it up to 3.21 V, above the common drain, and the lower cascode
+   dropped out: 348 uA of excess at code 31. Both gate drivers now turn on
+   at 30 uA and off at 2.5 uA, so the path that takes the current is on
+   before the other lets go.
+
+Bias kicked by the gate-driver limits
+   The first fast drivers took their 30 uA from mirror devices of
+   w = 120 um, l = 10 um. At every edge the limit's drain swung by the
+   supply and its gate-drain capacitance kicked pbias, which moved the
+   servo's output by 57 mV: the sink's code-31 pulse end peaked at 733 uA
+   and the source's at 774 uA. The limits are now short devices of a few
+   square micrometres (w = 12 um, l = 1 um for 30 uA).
+
+Dummy gate as a source follower
+   Even with the slow turn-off, the source dummy's gate dragged split up by
+   0.8 V as it rose, because a pfet with its source on split follows its
+   gate, and the electrode cascode then discharged split into the electrode
+   (134 uA of excess at code 18). The dummy now lets go only once a sense
+   inverter sees the electrode cascode's gate near its rail. With this the
+   peak excess was 0.25 to 6.4 uA at tt_3v3_27c, 0.53 to 5.3 uA at
+   ss_2v5_0c and 0.33 to 9.7 uA at ff_4v6_70c on the schematic (commit
+   65a37c2).
+
+Settle detector set at the code edge
+   The first settle detector took its tail current only while a code was
+   present. At the code edge its output glitched low for a few tens of
+   nanoseconds and set the held flag before the loop had moved. Its 1 uA
+   tail now stays on while idle.
+
+Settle detector on the wrong side at ss
+   A detector that compared its pair current with a separate half-tail
+   mirror never tripped in the wake-up at ss_2v5_0c, and the sink never
+   reached the electrode, although its common drain sat on the replica
+   drain. The trip point of that scheme rests on the ratio of two separately
+   mirrored currents, and a 12% error in the ratio moves it past the
+   replica drain; the currents were not measured. Both
+   detectors now have mirror loads, and a 1:1.5 pair that trips about
+   15 mV before the replica drain, about six sigma of their offset.
+
+Settle detector headroom at 2.5 V
+   The source detector's nfet pair, with its gates 0.125 V under VDD, had
+   30 mV of drain-source voltage at sf, 2.5 V, 0 C under loads of
+   w = 10 um, l = 10 um, the same squeeze as finding 20, and its flag never
+   set in an operating point there. Its loads are now w = 40 um,
+   l = 2 um in weak inversion: the pair has 0.18 V at sf, 2.5 V, 0 C and
+   0.27 V at ss_2v5_0c.
+
+Source servo first stage at sf, 2.5 V, 0 C
+   The source servo's input pair had 30 mV of drain-source voltage at sf,
+   2.5 V, 0 C (design review finding 20). The pair is now w = 100 um,
+   l = 20 um and the loads w = 160 um, l = 6 um, each at the area it had, so
+   the pair's gate-source voltage rose and the loads' fell; the second stage
+   keeps the loads' density at w = 320 um, l = 6 um. Operating points of
+   the full-scale deck on the schematic: the input pair has 0.174 V against
+   a saturation voltage of 0.133 V at sf, 2.5 V, 0 C and 0.252 V against
+   0.132 V at ss_2v5_0c, the loads 1.23 and 1.19 V, the second stage 1.49
+   and 1.44 V, and every sink servo device at least 0.5 V. The source's full
+   scale there went from 615.8 to 619.7 uA.
+
+Stability operating point with the held flag
+   With the held flags in the drivers, every stepping method failed in the
+   stability deck's operating point at ff_4v6_70c, and the transient
+   fallback left both servos in hold, so no servo loop crossed unity gain.
+   The deck now sets both flags with ``.nodeset``, as they stand through a
+   pulse; source stepping then converged, and the nine margins were 57.3
+   to 88.1 degrees.
+
+Peak at wake-up
+   At wake-up the enable is present before the loop has settled, and the
+   electrode connects at the detector's first trip, while the servo is
+   still leaving hold and the gate line is still moving. On the schematic
+   the current peaked at 661 to 928 uA (sink) and 893 to 1174 uA (source)
+   at the three corners, against 1.1 to 1.9 mA before; the wake-up itself
+   was 4.46 us at ss_2v5_0c. A detector that also trips on the loop's
+   overshoot, or a dwell after the trip, would remove the peak; the dwell
+   costs the wake-up row its margin, and neither is built. No row holds
+   this peak.
 
 Layout
 ------

@@ -193,60 +193,67 @@ via $loop_x [py hold 1] 1 2
 rect metal2 [expr {$loop_x - 0.07}] [py hold 1] [expr {$loop_x + 0.07}] 19.5
 via $loop_x 19.5 2 3
 
-# hold logic and upper cascode gate driver, a lower row under a channel and a pmos row over
-# it. The two capacitors sit beside the nulling resistor, and their plates reach the tracks on
+# hold logic and both cascode gate drivers, a lower row under a channel and a pmos row over
+# it. The capacitors sit beside the nulling resistor, and their plates reach the tracks on
 # fourth metal across the lower row.
 set lower_edge 113.2
 set track_pitch 0.75
 
 # channel tracks, lowest first
 set hold_tracks {
-    IB
+    {IB ready_b}
     GND
-    {pbias start}
-    INP
     {PD HOLD}
+    INP
+    start
+    {upper_low dummy_low ready}
+    VDD
     loop_off
     release
     start_b
-    {late_mid ready_b}
     VCU
-    upper_mid
-    {upper_low ready}
-    VDD
+    VCD
+    {connect_b dummy_b}
+    pbias
+    {late_mid upper_mid dummy_high}
 }
 set first_track [expr {$lower_edge + 1.1}]
 set upper_edge [expr {$first_track + ([llength $hold_tracks] - 1) * $track_pitch + 1.1}]
 track_heights hold $hold_tracks $first_track $track_pitch {}
 
-# pmos row over the channel
+# pmos row over the channel, where the two gate drivers share one limit device
 set x 180.8
 foreach {name w l strips gates} {
+    upper_p      4   0.5  {VCU upper_mid}      {connect_b}
+    limits       4   1    {upper_mid VDD upper_mid VDD dummy_high VDD dummy_high} {pbias - - - - -}
+    dummy_p      4   0.5  {VCD dummy_high}     {dummy_b}
     late_inv_p   1   4    {loop_off VDD}       {release}
     late_p       2   0.5  {release late_mid}   {start_b}
-    upper_p      4   0.5  {VCU upper_mid}      {start_b}
-    limit        10  10   {late_mid - - - upper_mid -} {pbias - - - -}
+    late_limit   5   10   {late_mid VDD late_mid} {pbias -}
 } {
     set x [expr {[device_group hold $name pfet $w $l $strips $gates $x $upper_edge -1] + 0.8}]
 }
 set right_x $x
+gatebar limits -1 1 6
+gatebar late_limit -1 1 2
 
 # lower row, each device from its left ring at x, where none of its stubs meets one from the
 # pmos row
 foreach {name type w l x strips gates} {
-    upper_sink   nfet 10  10   182.2   {- upper_low -}     {IB -}
-    upper_n      nfet 4   0.5  204.92  {VCU upper_low}     {start_b}
-    pd_upper     nfet 1   0.5  207.85  {VCU GND}           {PD}
-    late_n       nfet 2   0.5  210.78  {release GND}       {start_b}
-    late_inv_n   nfet 4   0.5  213.71  {loop_off GND}      {release}
-    start_inv_n  nfet 1   0.5  216.64  {start_b GND}       {start}
-    start_n      nfet 1   0.5  219.57  {GND start GND}     {HOLD ready_b}
-    ready_inv_n  nfet 1   0.5  223.29  {ready_b GND}       {ready}
-    ready_n      nfet 4   0.5  226.22  {ready GND}         {INP}
-    ready_p      pfet 1   4    230.85  {ready VDD}         {INP}
-    ready_inv_p  pfet 2   0.5  237.28  {ready_b VDD}       {ready}
-    start_p      pfet 4   0.5  240.21  {VDD - start}       {HOLD ready_b}
-    start_inv_p  pfet 2   0.5  243.93  {start_b VDD}       {start}
+    upper_n      nfet 4   0.5  182.20  {VCU upper_low}     {connect_b}
+    sinks        nfet 1   2    185.13  {upper_low GND dummy_low} {IB IB}
+    dummy_n      nfet 4   0.5  191.85  {VCD dummy_low}     {dummy_b}
+    pd_drivers   nfet 1   0.5  195.36  {VCU GND VCD}       {PD PD}
+    late_n       nfet 2   0.5  199.29  {release GND}       {start_b}
+    late_inv_n   nfet 4   0.5  203.18  {loop_off GND}      {release}
+    start_inv_n  nfet 1   0.5  206.11  {start_b GND}       {start}
+    start_n      nfet 1   0.5  209.04  {GND start GND}     {HOLD ready_b}
+    ready_inv_n  nfet 1   0.5  212.76  {ready_b GND}       {ready}
+    ready_n      nfet 4   0.5  215.69  {ready GND}         {INP}
+    ready_p      pfet 1   4    220.32  {ready VDD}         {INP}
+    ready_inv_p  pfet 2   0.5  226.75  {ready_b VDD}       {ready}
+    start_p      pfet 4   0.5  229.68  {VDD - start}       {HOLD ready_b}
+    start_inv_p  pfet 2   0.5  233.40  {start_b VDD}       {start}
 } {
     set right [device_group hold $name $type $w $l $strips $gates $x $lower_edge 1]
 }
@@ -265,25 +272,27 @@ foreach {name w net} {upper_c 14 VCU late_c 19 release} {
     set x [expr {$x + $half}]
 }
 set right_x [expr {max($right_x, $x) + 0.9}]
+
+# the dummy gate's capacitor hangs under the upper one with their ground strips joined, and
+# its top plate rises on their left
+lassign [lrange $capacitors 3 4] dummy_x dummy_y
+set dummy_y [expr {$dummy_y - 16.4}]
+set dummy_strap [expr {$dummy_x - 9.9}]
+reach hold VCD $dummy_strap
+
+# nets that the settle channel shares, each crossing the pmos row on fourth metal at x
+set crossings {connect_b 181.5 VCU 186 GND 189 dummy_b 194.5 start_b 200 start 230}
+foreach {net x} $crossings {
+    reach hold $net $x
+}
+
 foreach {net x} [list IB 155.71 pbias 176.29 VDD 177.2 GND 178 INP 178.8 PD 179.6 \
-        loop_off $right_x HOLD [expr {$right_x - 1}] VCU [expr {$right_x - 1}]] {
+        loop_off $right_x HOLD [expr {$right_x - 1}] VCU [expr {$right_x - 1}] \
+        VCD [expr {$right_x - 1}]] {
     reach hold $net $x
 }
 lay_tracks hold
 stubs hold
-
-# straps inside the long devices, so that each of their nets needs one terminal
-set y [param upper_sink y]
-gatebar upper_sink 1 1 2
-strap upper_sink {0 2} [ringx upper_sink -1] [expr {$y - 4.5}] [ringx upper_sink 1] [expr {$y - 3}]
-via [ringx upper_sink -1] [expr {$y - 3.75}] 1 2
-via [ringx upper_sink 1] [expr {$y - 3.75}] 1 2
-set y [param limit y]
-gatebar limit -1 1 5
-strap limit {1 3 5} [ringx limit -1] [expr {$y + 1}] [ringx limit 1] [expr {$y + 2.5}]
-via [ringx limit -1] [expr {$y + 1.75}] 1 2
-via [ringx limit 1] [expr {$y + 1.75}] 1 2
-strap limit {2 4} [expr {[sx limit 2] - 0.5}] [expr {$y + 3}] [expr {[sx limit 4] + 0.5}] [expr {$y + 4.5}]
 
 # capacitors, top plate and bottom plate up to their tracks
 foreach {name w net x y} $capacitors {
@@ -298,6 +307,13 @@ foreach {name w net x y} $capacitors {
     rect metal4 [expr {$bottom - 0.24}] [expr {$edge - 0.5}] [expr {$bottom + 0.24}] $track(hold,GND)
     via $bottom $track(hold,GND) 3 4
 }
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 14 l 14]
+getcell $cell child 0 0 parent [um $dummy_x] [um $dummy_y]
+identify dummy_c
+rect metal4 [expr {$dummy_x + 7.43}] [expr {$dummy_y + 7}] [expr {$dummy_x + 7.91}] [expr {$dummy_y + 9.5}]
+rect metal4 [expr {$dummy_strap - 0.3}] [expr {$dummy_y - 0.3}] [expr {$dummy_x - 7.3}] [expr {$dummy_y + 0.3}]
+rect metal4 [expr {$dummy_strap - 0.3}] [expr {$dummy_y - 0.3}] [expr {$dummy_strap + 0.3}] $track(hold,VCD)
+via $dummy_strap $track(hold,VCD) 3 4
 
 # outside nets: bias lines, rails, the input, power-down, the hold-pair gate and the ports
 via 155.71 $track(hold,IB) 2 3
@@ -319,9 +335,105 @@ rect metal3 $loop_x 19.3 [expr {$right_x + 0.2}] 19.7
 via $right_x 19.5 2 3
 column hold loop_off $right_x 19.5
 check_stubs hold
-foreach net {HOLD VCU} {
+foreach net {HOLD VCU VCD} {
     set y $track(hold,$net)
     pin $net metal3 [expr {$right_x - 1.5}] [expr {$y - 0.2}] [expr {$right_x - 0.65}] [expr {$y + 0.2}]
 }
+
+# settle detector, settled flag, connect gate and hand-over logic in one row over a second
+# channel, which lies on the pmos row and clears the rail lines over the mirror
+set settle_first [expr {max($upper_edge + 2 * [param late_limit ringy], 133.15) + 1.1}]
+set settle_tracks {
+    {INN INP}
+    VDD
+    {settle_tail pbias dummy_b}
+    {settle_out start_b handover}
+    settle_diode
+    GND
+    EN
+    {settled VCU}
+    {settled_b settled_src upper_on_b}
+    connect_b
+    handover_b
+    start
+}
+set settle_edge [expr {[track_heights settle $settle_tracks $settle_first $track_pitch {}] + 1.1}]
+
+# detector pair in one diffusion, the common drain's side (INN) on the left, with a dummy at
+# each end
+set y [expr {$settle_edge + 4 / 2.0 + 1.01}]
+matched settle pfet 27.155 $y 4 4 10
+gatebar settle -1 1 4
+gatebar settle -1 5 10
+foreach k {0 1 2 3 4 5 6 7 8 9 10} net {settle_tail settle_out settle_tail settle_out settle_tail settle_diode settle_tail settle_diode settle_tail settle_diode settle_tail} {
+    terminal settle $net [sx settle $k] $y
+}
+terminal settle INN [fx settle 2] [py settle -1]
+terminal settle INP [fx settle 7] [py settle -1]
+terminal settle VDD [ringx settle -1] $y
+
+device_group settle settle_tail pfet 4 10 {settle_tail VDD} {pbias} [expr {[ringx settle 1] + 0.8}] $settle_edge -1
+
+# mirror load, the diode's finger on the left
+device_group settle settle_load nfet 10 10 {settle_diode GND settle_out} {settle_diode settle_diode} \
+    [expr {[ringx settle_tail 1] + 2.5}] $settle_edge -1
+
+# flag, connect gate and hand-over logic over the hold section, in signal order
+# the row starts clear of the crossings of the settle channel's shared tracks
+set x 162.43
+set previous nfet
+foreach {name type w l strips gates} {
+    settled_n       nfet 2 0.5  {settled - GND}      {settle_out settled_b}
+    settled_reset   nfet 1 0.5  {settled GND}        {start_b}
+    settled_inv_n   nfet 1 0.5  {settled_b GND}      {settled}
+    connect_n       nfet 2 0.5  {connect_b - GND}    {EN settled}
+    connect_p       pfet 2 0.5  {VDD connect_b VDD}  {EN settled}
+    settled_inv_p   pfet 2 0.5  {settled_b VDD}      {settled}
+    settled_switch  pfet 2 0.5  {settled settled_src} {start_b}
+    settled_source  pfet 4 10   {settled_src VDD}    {pbias}
+    upper_on_p      pfet 4 0.5  {upper_on_b VDD}     {VCU}
+    handover_p      pfet 4 0.5  {VDD - handover}     {connect_b upper_on_b}
+    handover_inv_p  pfet 2 0.5  {handover_b VDD}     {handover}
+    dummy_req_p     pfet 2 0.5  {VDD dummy_b VDD}    {start handover_b}
+    dummy_req_n     nfet 2 0.5  {dummy_b - GND}      {start handover_b}
+    handover_inv_n  nfet 1 0.5  {handover_b GND}     {handover}
+    handover_n      nfet 1 0.5  {GND handover GND}   {connect_b upper_on_b}
+    upper_on_n      nfet 1 4    {upper_on_b GND}     {VCU}
+} {
+    if {$type ne $previous} {
+        set x [expr {$x + 1.7}]
+        set previous $type
+    }
+    set x [expr {[device_group settle $name $type $w $l $strips $gates $x $settle_edge -1] + 0.8}]
+}
+
+# inputs enter at the lowest track on third metal, the bias and the rail from the mirror's
+# gate bar and ring, and the enable at the edge
+set pbias_x [fx settle_tail 1]
+set vdd_x [ringx settle_tail -1]
+reach settle INN -0.5
+reach settle INP 129.3
+reach settle pbias $pbias_x
+reach settle VDD $vdd_x
+reach settle EN [expr {$right_x - 1}]
+foreach {net x} $crossings {
+    reach settle $net $x
+}
+lay_tracks settle
+stubs settle
+rect metal3 -1 [py pair3 1] 0 $track(settle,INN)
+rect metal3 128.8 99.7 129.8 $track(settle,INP)
+via $pbias_x [py pmirror 1] 1 2
+column settle pbias $pbias_x [py pmirror 1]
+via $vdd_x [ringy pmirror 1] 1 2
+column settle VDD $vdd_x [ringy pmirror 1]
+foreach {net x} $crossings {
+    via $x $track(hold,$net) 3 4
+    via $x $track(settle,$net) 3 4
+    rect metal4 [expr {$x - 0.3}] $track(hold,$net) [expr {$x + 0.3}] $track(settle,$net)
+}
+check_stubs settle
+set y $track(settle,EN)
+pin EN metal3 [expr {$right_x - 1.5}] [expr {$y - 0.2}] [expr {$right_x - 0.65}] [expr {$y + 0.2}]
 
 finish servo_amp_sink
