@@ -34,8 +34,8 @@ Block diagram
                      ├─ IREF_SRC, VREF_SRC ───────────┐ │           │ return_switch
                      └─ VCM, VTH_HI, VTH_LO, IB lines │ │           └──┬──── VDD/GND ──> RET
                                                       v v              │
-    CLK  ─┐      ┌─ src_code[4:0] ─ ls_up x5 ─> source_driver ─┐       │  2 kOhm + 500 nF
-    RSTN ─┤ ctrl ├─ snk_code[4:0] ─ ls_up x5 ─> sink_driver ───┴─ ELEC ┴── (bench load)
+    CLK  ─┐      ┌─ src_code+en ─ ls_up x6 ─> source_driver ───┐       │  2 kOhm + 500 nF
+    RSTN ─┤ ctrl ├─ snk_code+en ─ ls_up x6 ─> sink_driver ─────┴─ ELEC ┴── (bench load)
     START─┤ (SV, ├─ ret_vdd, ret_gnd ── ls_up ─> return_switch          │
     CODES─┤ d_   ├─ rdo_conn, rdo_rst ─ ls_up ─> readout <──────────────┘
           │cosim)├─ pd ─────────────── ls_up ─> every analog block    │ VRO
@@ -671,6 +671,16 @@ CLK cycle each. The codes are sampled at the CLK edge that asserts BUSY, two to
 three cycles after START rises. START edges are ignored while BUSY is asserted
 or after BAL_FAIL, and START held high gives one pulse only.
 
+Every pulse reaches ELEC through a separate enable for each driver, which is
+high exactly in the cycles listed below. The driver's code, and RET for a
+sink pulse, are presented at the falling CLK edge half a cycle (5 us) before
+the enable rises and removed at the falling edge half a cycle after it falls.
+In those 5 us the driver settles at the code's full current into its dummy
+cascode, and at the enable the current is steered to ELEC, where each pulse
+keeps its full length. The comparator decision is sampled at the falling edge
+in READ_DECIDE, where the readout is disconnected from ELEC, so that a balance
+pulse's code and RET can be presented at that edge.
+
 .. list-table:: Pulse and balancing states
    :header-rows: 1
    :widths: 18 10 30 16 26
@@ -687,7 +697,7 @@ or after BAL_FAIL, and START held high gives one pulse only.
      -
    * - CATHODIC
      - 20
-     - sink at CODE_CATH
+     - sink at CODE_CATH, its code and RET from the falling edge in WAKE
      - VDD (GND at code 0)
      -
    * - GAP
@@ -697,7 +707,7 @@ or after BAL_FAIL, and START held high gives one pulse only.
      -
    * - ANODIC
      - 20
-     - source at CODE_ANOD
+     - source at CODE_ANOD, its code from the falling edge in GAP
      - GND
      -
    * - READ_RESET
@@ -799,10 +809,19 @@ asserted.
      - power-down released (``pd`` is its inverse)
    * - snk_code, src_code
      - 5 each
-     - array codes
+     - array codes, registered at the falling edge
+   * - snk_en, src_en
+     - 1 each
+     - ELEC enables
+   * - verdict, verdict_sink
+     - 3, 1
+     - outcome of a comparator reading (clear, fail, done, finish or pulse) and its direction, taken at the falling edge in READ_DECIDE and CHECK_STROBE
+   * - disconnect
+     - 1
+     - readout disconnected at the falling edge in READ_DECIDE
    * - ret_vdd
      - 1
-     - RET tied to VDD (``ret_gnd`` is its inverse)
+     - RET tied to VDD (``ret_gnd`` is its inverse), registered at the falling edge
    * - rdo_rst, rdo_conn, cmp_strobe
      - 1 each
      - readout reset, readout connection, comparator strobe
@@ -839,9 +858,10 @@ up without VDIG holds the channel powered down.
 
 The supply current in power-down, IBIAS pin included, is 0.026 uA at
 ff_4v6_70c. Wake-up to within 2% of the settled full-scale current takes at
-most 4.61 us, at ss_2v5_0c, against the 10 us that WAKE allows. In the pulse
-sequence the code is applied only when the cathodic phase starts, after the
-channel has woken with both drivers idle.
+most WAKEUP_FIGURE. The wakeup bench releases power-down with code 31 and the ELEC
+enable already present, so the electrode waits for the driver's settled flag.
+In the pulse sequence the cathodic code arrives half a cycle after power-down
+is released, and the enable half a cycle later.
 
 The fullscale, stability, readout and wakeup benches were also run once at
 eight crossed corners outside the locked three (``make crossed``, figures in
