@@ -87,9 +87,34 @@ proc fit_error {drops ratios knee sharpness} {
     return $total
 }
 
+# minimum of a function of one variable between low and high, by golden section
+proc golden_minimum {function low high iterations} {
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    set left [expr {$high - $golden * ($high - $low)}]
+    set right [expr {$low + $golden * ($high - $low)}]
+    set left_value [{*}$function $left]
+    set right_value [{*}$function $right]
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        if {$left_value < $right_value} {
+            set high $right
+            set right $left
+            set right_value $left_value
+            set left [expr {$high - $golden * ($high - $low)}]
+            set left_value [{*}$function $left]
+        } else {
+            set low $left
+            set left $right
+            set left_value $right_value
+            set right [expr {$low + $golden * ($high - $low)}]
+            set right_value [{*}$function $right]
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
 # knee by a logarithmic scan from 10 mV to 1 V, refined by golden section
 proc fit_knee {drops ratios sharpness} {
-    set steps 60
+    set steps 24
     set best_error Inf
     set best_index 0
     for {set index 0} {$index <= $steps} {incr index} {
@@ -102,33 +127,48 @@ proc fit_knee {drops ratios sharpness} {
     }
     set low [expr {log(0.01 * 100.0 ** (double(max($best_index - 1, 0)) / $steps))}]
     set high [expr {log(0.01 * 100.0 ** (double(min($best_index + 1, $steps)) / $steps))}]
-    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set iteration 0} {$iteration < 40} {incr iteration} {
-        set left [expr {$high - $golden * ($high - $low)}]
-        set right [expr {$low + $golden * ($high - $low)}]
-        if {[fit_error $drops $ratios [expr {exp($left)}] $sharpness] < [fit_error $drops $ratios [expr {exp($right)}] $sharpness]} {
-            set high $right
-        } else {
-            set low $left
-        }
-    }
-    set knee [expr {exp(($low + $high) / 2.0)}]
+    set function [list apply {{drops ratios sharpness logarithm} {
+        fit_error $drops $ratios [expr {exp($logarithm)}] $sharpness
+    }} $drops $ratios $sharpness]
+    set knee [expr {exp([golden_minimum $function $low $high 30])}]
     return [list $knee [fit_error $drops $ratios $knee $sharpness]]
 }
 
-# sharpness from 1 to 64 in quarter octaves, each with its best knee
+# sharpness from 1 to 64 in quarter octaves, each with its best knee, refined by golden section
+# between the neighbours of the best step
 proc fit_headroom {drops ratios} {
-    set best {}
     set best_error Inf
+    set best_step 0
     for {set step 0} {$step <= 24} {incr step} {
-        set sharpness [expr {2.0 ** ($step / 4.0)}]
-        lassign [fit_knee $drops $ratios $sharpness] knee error
+        set error [lindex [fit_knee $drops $ratios [expr {2.0 ** ($step / 4.0)}]] 1]
         if {$error < $best_error} {
             set best_error $error
-            set best [list $knee $sharpness]
+            set best_step $step
         }
     }
-    return $best
+    set function [list apply {{drops ratios octaves} {
+        lindex [fit_knee $drops $ratios [expr {2.0 ** $octaves}]] 1
+    }} $drops $ratios]
+    set sharpness [expr {2.0 ** [golden_minimum $function [expr {max($best_step - 1, 0) / 4.0}] [expr {min($best_step + 1, 24) / 4.0}] 20]}]
+    return [list [lindex [fit_knee $drops $ratios $sharpness] 0] $sharpness]
+}
+
+# least-squares line, as slope and intercept
+proc fit_line {xs ys} {
+    set count [llength $xs]
+    set x_mean [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
+    set y_mean [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
+    set product 0.0
+    set square 0.0
+    foreach x $xs y $ys {
+        set product [expr {$product + ($x - $x_mean) * ($y - $y_mean)}]
+        set square [expr {$square + ($x - $x_mean) ** 2}]
+    }
+    if {$square <= 0} {
+        fail "line fit through [llength $xs] points at one abscissa"
+    }
+    set slope [expr {$product / $square}]
+    return [list $slope [expr {$y_mean - $slope * $x_mean}]]
 }
 
 # drops and currents of a ramp, in rising drop, normalised to the current at the top drop
@@ -151,8 +191,24 @@ set netlist $::env(SIGNOFF_NETLIST)
 set include [file join $root bench include]
 set spice [file join $root spice]
 
-# drivers: full scale against drop, bit currents at 1 V, code 1 near its knee
-set drivers [string map [list @HEADER@ $header @NETLIST@ $netlist @INCLUDE@ $include @SPICE@ $spice @VDD@ $vdd] {minstim model fit, both drivers with the bias block
+# The current steps are the bits alone at 1 V, and the headroom terms are fitted to the ramps of
+# codes 2, 4, 8 and 16. Held out: the code-31 ramp (fs_error_pct) and the code-1 ramp below 1 V
+# (code1_error_pct), from which no fitted number is taken.
+set fit_codes {2 4 8 16}
+
+# each bit alone from 1 V, for its current, to 20 mV past its knee
+set ramps {}
+foreach bit {0 1 2 3 4} {
+    foreach line {0 1 2 3 4} {
+        lappend ramps "alter vd$line dc = [expr {$line == $bit ? $vdd : 0}]"
+    }
+    lappend ramps "tran 10m 0.44 0 10m" "let drop_snk = v(elec_snk)" "let drop_src = v(vdd) - v(elec_src)"
+    lappend ramps "let isnk = -i(velec_snk)" "let isrc = i(velec_src)" "settype voltage drop_snk drop_src"
+    lappend ramps "write ramp_[expr {1 << $bit}].raw drop_snk drop_src isnk isrc"
+}
+
+# drivers: full scale against drop, then each bit
+set drivers [string map [list @HEADER@ $header @NETLIST@ $netlist @INCLUDE@ $include @SPICE@ $spice @RAMPS@ [join $ramps \n]] {minstim model fit, both drivers with the bias block
 
 .include @HEADER@
 .include @NETLIST@
@@ -198,59 +254,16 @@ let isrc = i(velec_src)
 settype voltage drop_snk drop_src
 write ramp_31.raw drop_snk drop_src isnk isrc
 
-* one bit at a time at 1 V drop
-alter @velec_snk[pwl] = [ 0 1.0 1 1.0 ]
-alter @velec_src[pwl] = [ 0 -1.0 1 -1.0 ]
-alter vd0 dc = 0
-alter vd1 dc = 0
-alter vd2 dc = 0
-alter vd3 dc = 0
-alter vd4 dc = @VDD@
-op
-let isnk = -i(velec_snk)
-let isrc = i(velec_src)
-write bit_4.raw isnk isrc
-alter vd4 dc = 0
-alter vd3 dc = @VDD@
-op
-let isnk = -i(velec_snk)
-let isrc = i(velec_src)
-write bit_3.raw isnk isrc
-alter vd3 dc = 0
-alter vd2 dc = @VDD@
-op
-let isnk = -i(velec_snk)
-let isrc = i(velec_src)
-write bit_2.raw isnk isrc
-alter vd2 dc = 0
-alter vd1 dc = @VDD@
-op
-let isnk = -i(velec_snk)
-let isrc = i(velec_src)
-write bit_1.raw isnk isrc
-alter vd1 dc = 0
-alter vd0 dc = @VDD@
-op
-let isnk = -i(velec_snk)
-let isrc = i(velec_src)
-write bit_0.raw isnk isrc
-
-* code 1 from 0.4 V to 20 mV, for the units' share of the knee
-alter @velec_snk[pwl] = [ 0 0.4 0.38 0.02 ]
-alter @velec_src[pwl] = [ 0 -0.4 0.38 -0.02 ]
-tran 10m 0.38 0 10m
-let drop_snk = v(elec_snk)
-let drop_src = v(vdd) - v(elec_src)
-let isnk = -i(velec_snk)
-let isrc = i(velec_src)
-settype voltage drop_snk drop_src
-write ramp_1.raw drop_snk drop_src isnk isrc
+* bits: 1 V to 0.4 V in 60 ms, then 10 mV a step
+alter @velec_snk[pwl] = [ 0 1.0 0.06 0.4 0.44 0.02 ]
+alter @velec_src[pwl] = [ 0 -1.0 0.06 -0.4 0.44 -0.02 ]
+@RAMPS@
 .endc
 .end
 }]
 
-# whole channel from a supply ramp, powered up with zero codes and the readout lines low as in a
-# stimulation phase, at 2.5 V and then at 4.6 V
+# whole channel from a supply ramp, powered up with zero codes, both enables and the readout lines
+# low as in a stimulation phase, at 2.5 V and then at 4.6 V
 set quiescent [string map [list @HEADER@ $header @NETLIST@ $netlist @INCLUDE@ $include @SPICE@ $spice @PDK@ $::env(PDK_ROOT)] {minstim model fit, quiescent current of the channel at 2.5 V and 4.6 V
 
 .include @HEADER@
@@ -279,7 +292,7 @@ vtie_gnd tie_gnd_src 0 pwl(0 0 10u {vdig})
 rtie_gnd tie_gnd_src tie_gnd 1k
 rquiet quiet 0 1k
 
-xchannel elec ret ibias pd quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet tie_gnd quiet quiet quiet hi lo vdig vdd 0 minstim
+xchannel elec ret ibias pd quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet quiet tie_gnd quiet quiet quiet hi lo vdig vdd 0 minstim
 rhi hi 0 1meg
 rlo lo 0 1meg
 
@@ -301,52 +314,78 @@ write quiescent.raw i(vsense_vdd) i(vsense_vdig) i(vsense_ibias)
 run_deck drivers $drivers
 run_deck quiescent $quiescent
 
-# bit currents and lsb
+# current steps from the bits alone at the start of their ramps, as the model adds them
 set polarities {sink source}
 set current_vectors {sink i(isnk) source i(isrc)}
 set drop_vectors {sink v(drop_snk) source v(drop_src)}
-set ramp [read_plot ramp_31.raw]
-set ramp_low [read_plot ramp_1.raw]
+foreach polarity $polarities {
+    set bits {}
+    foreach bit {0 1 2 3 4} {
+        set plots [read_plot ramp_[expr {1 << $bit}].raw]
+        set drops [read_vector $plots [dict get $drop_vectors $polarity]]
+        check_end $drops 0.02 "$polarity drop ramp of bit $bit"
+        if {abs([lindex $drops 0] - 1.0) > 1e-6} {
+            fail "$polarity drop ramp of bit $bit starts at [lindex $drops 0] V, expected 1 V"
+        }
+        lappend bits [lindex [read_vector $plots [dict get $current_vectors $polarity]] 0]
+    }
+    set lsb [expr {[tcl::mathop::+ {*}$bits] / 31.0}]
+    if {$lsb <= 0} {
+        fail "$polarity bits carry no current"
+    }
+    dict set lsbs $polarity $lsb
+    dict set bit_currents $polarity $bits
+    for {set bit 0} {$bit < 5} {incr bit} {
+        dict set bit_errors $polarity $bit [expr {[lindex $bits $bit] / ((1 << $bit) * $lsb) - 1.0}]
+    }
+}
+
+# set current of a code, from its bits
+proc set_current {polarity code} {
+    set total 0.0
+    for {set bit 0} {$bit < 5} {incr bit} {
+        if {($code >> $bit) & 1} {
+            set total [expr {$total + [lindex [dict get $::bit_currents $polarity] $bit]}]
+        }
+    }
+    return $total
+}
+
+# knee and sharpness of each fit code, and lines through them in the set current: the units
+# give the part common to every code, the cascode the part that grows with the current
 foreach polarity $polarities {
     set name [dict get $current_vectors $polarity]
-    set drops [read_vector $ramp [dict get $drop_vectors $polarity]]
-    set currents [read_vector $ramp $name]
-    check_end $drops 0.05 "$polarity drop ramp at code 31"
-    dict set ramp_drops $polarity [lreverse $drops]
-    dict set ramp_currents $polarity [lreverse $currents]
-    set full_scale [interpolate [dict get $ramp_drops $polarity] [dict get $ramp_currents $polarity] 1.0]
-    dict set reference $polarity $full_scale
-    set lsb [expr {$full_scale / 31.0}]
-    dict set lsbs $polarity $lsb
-    set set_31 0.0
-    for {set bit 0} {$bit < 5} {incr bit} {
-        set value [read_vector [read_plot bit_$bit.raw] $name]
-        if {[llength $value] != 1} {
-            fail "bit $bit: expected one operating point"
-        }
-        dict set bit_errors $polarity $bit [expr {$value / ((1 << $bit) * $lsb) - 1.0}]
-        set set_31 [expr {$set_31 + $value}]
-        if {$bit == 0} {
-            set set_1 $value
-        }
+    set sets {}
+    set code_knees {}
+    set code_sharpnesses {}
+    foreach code $fit_codes {
+        set plots [read_plot ramp_$code.raw]
+        set drops [read_vector $plots [dict get $drop_vectors $polarity]]
+        lassign [ramp_ratios $drops [read_vector $plots $name]] fit_drops fit_ratios
+        lassign [fit_headroom $fit_drops $fit_ratios] knee sharpness
+        lappend sets [set_current $polarity $code]
+        lappend code_knees $knee
+        lappend code_sharpnesses $sharpness
     }
-
-    # knee at codes 31 and 1: the units set the part common to every code, the cascode the part
-    # that grows with the current
-    lassign [ramp_ratios $drops $currents] fit_drops fit_ratios
-    lassign [fit_headroom $fit_drops $fit_ratios] knee_31 sharpness
-    set low_drops [read_vector $ramp_low [dict get $drop_vectors $polarity]]
-    check_end $low_drops 0.02 "$polarity drop ramp at code 1"
-    lassign [ramp_ratios $low_drops [read_vector $ramp_low $name]] fit_drops fit_ratios
-    lassign [fit_headroom $fit_drops $fit_ratios] knee_1
-    set cascode [expr {($knee_31 - $knee_1) / ($set_31 - $set_1)}]
+    lassign [fit_line $sets $code_knees] cascode unit_drop
     if {$cascode < 0} {
-        fail "$polarity knee at code 31 ($knee_31 V) lies below that at code 1 ($knee_1 V)"
+        fail "$polarity knees at codes $fit_codes ($code_knees V) fall with the current"
     }
-    dict set knees $polarity $knee_31
-    dict set sharpnesses $polarity $sharpness
+    if {$unit_drop <= 0} {
+        fail "$polarity knee line reaches zero drop at no current ($unit_drop V)"
+    }
+    lassign [fit_line $sets $code_sharpnesses] sharpness_slope sharpness
+    set full [set_current $polarity 31]
+    foreach current [list 0.0 $full] {
+        if {$sharpness + $current * $sharpness_slope < 1} {
+            fail "$polarity sharpness line falls below 1 at [expr {$current * 1e6}] uA (sharpness $code_sharpnesses at codes $fit_codes)"
+        }
+    }
+    dict set unit_drops $polarity $unit_drop
     dict set cascodes $polarity $cascode
-    dict set unit_drops $polarity [expr {$knee_1 - $set_1 * $cascode}]
+    dict set sharpnesses $polarity $sharpness
+    dict set sharpness_slopes $polarity $sharpness_slope
+    dict set knees $polarity [expr {$unit_drop + $full * $cascode}]
 }
 
 # quiescent current: vdd at both supplies, vdig and the bias pin at 2.5 V
@@ -369,12 +408,15 @@ foreach polarity $polarities {
     append card "\n+ unit_drop_$polarity=[dict get $unit_drops $polarity]"
     append card " cascode_resistance_$polarity=[dict get $cascodes $polarity]"
     append card " sharpness_$polarity=[dict get $sharpnesses $polarity]"
+    append card " sharpness_slope_$polarity=[dict get $sharpness_slopes $polarity]"
 }
 append card "\n+ iq_vdd=$iq_low iq_vdd_slope=$iq_slope iq_vdd_at=2.5"
 append card "\n+ iq_vdig=$iq_vdig iq_ibias=$iq_ibias"
 
 # one phase of each polarity, code and supply into the electrode load, from an uncharged
-# capacitor. The bias pin draws from the supply, as the bench source does.
+# capacitor. The bias pin draws from the supply, as the bench source does. The code is set for the
+# whole 210 us and the enable is asserted from 5 us to 205 us, so the model's enable input steers
+# the code current into the dummy path for the 10 us of settling around the phase.
 set supplies {2.5 3.0 3.5 4.0 4.6}
 set codes {1 4 8 16 24 31}
 set phases {}
@@ -388,7 +430,7 @@ foreach polarity $polarities {
             set elec elec_$tag
             set cap cap_$tag
             lappend phases "vsupply_$tag $supply_node 0 $supply" "vdigital_$tag digital_$tag 0 $vdig"
-            lappend phases "n$tag $elec $supply_node digital_$tag $supply_node 0 stage code_$polarity=$code"
+            lappend phases "n$tag $elec enable enable $supply_node digital_$tag $supply_node 0 stage code_$polarity=$code"
             if {$polarity eq "sink"} {
                 lappend phases "cdouble_$tag $supply_node $cap 500n ic=0" "rseries_$tag $cap $elec 2k"
                 lappend measures "let delivered_$tag = (v($supply_node) - v($elec)) * (v($cap) - v($elec)) / 2000"
@@ -402,19 +444,21 @@ foreach polarity $polarities {
     }
 }
 
-set model [string map [list @OSDI@ $osdi @CARD@ $card @VDD@ $vdd @VDIG@ $vdig @PHASES@ [join $phases \n] @MEASURES@ [join $measures \n] @VECTORS@ $vectors] {minstim output stage model at the fitted parameters
+set model [string map [list @OSDI@ $osdi @CARD@ $card @VDD@ $vdd @VDIG@ $vdig] {minstim output stage model at the fitted parameters
 
 @CARD@
 
-* full scale against drop at the corner's supply
+* full scale and code 1 against drop at the corner's supply, enabled
 vsupply supply 0 @VDD@
 vdigital digital 0 @VDIG@
 velec_snk elec_snk 0 1.0
-nsink elec_snk supply digital supply 0 stage code_sink=31
+nsink elec_snk digital digital supply digital supply 0 stage code_sink=31
 velec_src elec_src supply -1.0
-nsource elec_src supply digital supply 0 stage code_source=31
-
-@PHASES@
+nsource elec_src digital digital supply digital supply 0 stage code_source=31
+velec_snk_1 elec_snk_1 0 0.4
+nsink_1 elec_snk_1 digital digital supply digital supply 0 stage code_sink=1
+velec_src_1 elec_src_1 supply -0.4
+nsource_1 elec_src_1 digital digital supply digital supply 0 stage code_source=1
 
 .control
 pre_osdi @OSDI@
@@ -431,16 +475,56 @@ let current = i(velec_src)
 settype voltage drop
 settype current current
 write model_source.raw drop current
-tran 0.5u 200u 0 0.5u uic
+dc velec_snk_1 0.01 1.01 0.001
+let drop = v(elec_snk_1)
+let current = -i(velec_snk_1)
+settype voltage drop
+settype current current
+write model_sink_1.raw drop current
+dc velec_src_1 -1.01 -0.01 0.001
+let drop = v(supply) - v(elec_src_1)
+let current = i(velec_src_1)
+settype voltage drop
+settype current current
+write model_source_1.raw drop current
+.endc
+.end
+}]
+
+# the phases have no dc path from elec while the drivers are disabled, so they run apart from
+# the sweeps, in a uic transient only
+set phase [string map [list @OSDI@ $osdi @CARD@ $card @VDIG@ $vdig @PHASES@ [join $phases \n] @MEASURES@ [join $measures \n] @VECTORS@ $vectors] {minstim output stage model, one phase of each polarity, code and supply
+
+@CARD@
+
+venable enable 0 pwl(0 0 5u 0 5.01u @VDIG@ 205u @VDIG@ 205.01u 0)
+
+@PHASES@
+
+.control
+pre_osdi @OSDI@
+set filetype=ascii
+tran 0.5u 210u 0 0.5u uic
 @MEASURES@
 write phase.raw @VECTORS@
 .endc
 .end
 }]
-run_deck model $model
 
-# model against transistors over 0.3 to 1.2 V
+run_deck model $model
+run_deck phase $phase
+
+# held-out ramps against their currents at 1 V: code 31 over 0.3 to 1.2 V, and code 1 over its
+# whole ramp, model less transistors
+set ramp_31 [read_plot ramp_31.raw]
+set ramp_1 [read_plot ramp_1.raw]
 foreach polarity $polarities {
+    set name [dict get $current_vectors $polarity]
+    set drops [read_vector $ramp_31 [dict get $drop_vectors $polarity]]
+    check_end $drops 0.05 "$polarity drop ramp at code 31"
+    set ramp_drops [lreverse $drops]
+    set ramp_currents [lreverse [read_vector $ramp_31 $name]]
+    set reference [interpolate $ramp_drops $ramp_currents 1.0]
     set plots [read_plot model_$polarity.raw]
     set drops [read_vector $plots v(drop)]
     set currents [read_vector $plots i(current)]
@@ -449,35 +533,70 @@ foreach polarity $polarities {
     }
     set worst 0.0
     foreach drop $drops current $currents {
-        set transistors [interpolate [dict get $ramp_drops $polarity] [dict get $ramp_currents $polarity] $drop]
+        set transistors [interpolate $ramp_drops $ramp_currents $drop]
         set worst [expr {max($worst, abs($current - $transistors))}]
     }
-    dict set errors $polarity [expr {100.0 * $worst / [dict get $reference $polarity]}]
+    dict set errors $polarity [expr {100.0 * $worst / $reference}]
+
+    set drops [read_vector $ramp_1 [dict get $drop_vectors $polarity]]
+    check_end $drops 0.02 "$polarity drop ramp at code 1"
+    set ramp_currents [read_vector $ramp_1 $name]
+    set reference [lindex $ramp_currents 0]
+    if {$reference <= 0} {
+        fail "no current at the start of the $polarity drop ramp at code 1"
+    }
+    set plots [read_plot model_${polarity}_1.raw]
+    set model_drops [read_vector $plots v(drop)]
+    set model_currents [read_vector $plots i(current)]
+    if {[llength $model_drops] != 1001} {
+        fail "model $polarity sweep at code 1 has [llength $model_drops] points, expected 1001"
+    }
+    if {[lindex $model_drops 0] > [lindex $model_drops end]} {
+        set model_drops [lreverse $model_drops]
+        set model_currents [lreverse $model_currents]
+    }
+    set worst 0.0
+    foreach drop $drops transistors $ramp_currents {
+        set difference [expr {[interpolate $model_drops $model_currents $drop] - $transistors}]
+        if {abs($difference) > abs($worst)} {
+            set worst $difference
+        }
+    }
+    dict set code1_errors $polarity [expr {100.0 * $worst / $reference}]
 }
 
-# efficiency of each phase, from the first step because a uic transient keeps no point at zero.
-# The sweep goes to a table in the run folder and full scale at 2.5 V to the figures.
+# efficiency of each phase, from the first step because a uic transient keeps no point at zero:
+# over the whole 210 us, and over the 200 us at elec alone. The sweep goes to a table in the run
+# folder and full scale at 2.5 V to the figures.
 set plots [read_plot phase.raw]
 set times [read_vector $plots time]
-check_end $times 200e-6 "phase transient"
+check_end $times 210e-6 "phase transient"
 set start [lindex $times 0]
 if {$start > 1e-6} {
     fail "phase transient record starts at $start s"
 }
 set table [open model_efficiency.csv w]
 puts $table "# generated by model/bench.tcl from the model fitted at $::env(SIGNOFF_CORNER)"
-puts $table "polarity,supply_v,code,efficiency_pct"
+puts $table "polarity,supply_v,code,efficiency_pct,without_settling_pct"
 foreach polarity $polarities {
     foreach supply $supplies {
         foreach code $codes {
             set tag ${polarity}_[string map {. v} $supply]_$code
-            set delivered [measure::charge $times [read_vector $plots delivered_$tag] $start 200e-6]
-            set drawn [measure::charge $times [read_vector $plots drawn_$tag] $start 200e-6]
-            if {$drawn <= 0} {
+            set delivered [read_vector $plots delivered_$tag]
+            set drawn [read_vector $plots drawn_$tag]
+            set phase_delivered [measure::charge $times $delivered 5e-6 205e-6]
+            set phase_drawn [measure::charge $times $drawn 5e-6 205e-6]
+            set total_drawn [measure::charge $times $drawn $start 210e-6]
+            if {$phase_drawn <= 0} {
                 fail "no energy drawn in phase $tag"
             }
-            set efficiency [expr {100.0 * $delivered / $drawn}]
-            puts $table "$polarity,$supply,$code,$efficiency"
+            set settling [expr {$supply * [set_current $polarity $code] * 10e-6}]
+            if {$total_drawn - $phase_drawn < $settling} {
+                fail "phase $tag draws [expr {$total_drawn - $phase_drawn}] J while it settles, under the $settling J of its code current"
+            }
+            set efficiency [expr {100.0 * [measure::charge $times $delivered $start 210e-6] / $total_drawn}]
+            set without [expr {100.0 * $phase_delivered / $phase_drawn}]
+            puts $table "$polarity,$supply,$code,$efficiency,$without"
             if {$supply == 2.5 && $code == 31} {
                 dict set efficiencies $polarity $efficiency
             }
@@ -508,6 +627,9 @@ foreach polarity $polarities {
 puts "iq_ua = [expr {($iq_low + $iq_vdig + $iq_ibias) * 1e6}]"
 foreach polarity $polarities {
     puts "fs_error_pct = [dict get $errors $polarity]"
+}
+foreach polarity $polarities {
+    puts "code1_error_pct = [dict get $code1_errors $polarity]"
 }
 foreach polarity $polarities {
     puts "efficiency_pct = [dict get $efficiencies $polarity]"

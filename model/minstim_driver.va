@@ -1,9 +1,10 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module minstim_driver(elec, vdd, vdig, ibias, gnd);
+module minstim_driver(elec, sink_enable, source_enable, vdd, vdig, ibias, gnd);
     inout elec, vdd, vdig, ibias, gnd;
-    electrical elec, vdd, vdig, ibias, gnd;
+    input sink_enable, source_enable;
+    electrical elec, sink_enable, source_enable, vdd, vdig, ibias, gnd;
 
     // codes
     (*type="instance"*) parameter integer code_sink = 0 from [0:31];
@@ -30,6 +31,8 @@ module minstim_driver(elec, vdd, vdig, ibias, gnd);
     parameter real cascode_resistance_source = 50 from [0:inf);
     parameter real sharpness_sink = 10 from [1:inf);
     parameter real sharpness_source = 10 from [1:inf);
+    parameter real sharpness_slope_sink = 0;
+    parameter real sharpness_slope_source = 0;
 
     // quiescent current
     parameter real iq_vdd = 200e-6;
@@ -39,7 +42,8 @@ module minstim_driver(elec, vdd, vdig, ibias, gnd);
     parameter real iq_ibias = 10e-6;
 
     real weight_sink, weight_source, set_sink, set_source;
-    real knee_sink, knee_source, headroom_sink, headroom_source;
+    real knee_sink, knee_source, exponent_sink, exponent_source, headroom_sink, headroom_source;
+    real steer_sink, steer_source;
 
     // smooth minimum of 1 and the drop over the knee, odd in the drop
     analog function real headroom;
@@ -69,14 +73,23 @@ module minstim_driver(elec, vdd, vdig, ibias, gnd);
         set_source = lsb_source * weight_source;
 
         // the servo holds the set current down to the knee. Below it the units and the cascode,
-        // its gate at the rail, act as a resistance and the current follows the drop.
+        // its gate at the rail, act as a resistance and the current follows the drop. The knee
+        // and its sharpness both grow with the set current.
         knee_sink = unit_drop_sink + set_sink * cascode_resistance_sink;
         knee_source = unit_drop_source + set_source * cascode_resistance_source;
-        headroom_sink = headroom(V(elec, gnd) / knee_sink, sharpness_sink);
-        headroom_source = headroom(V(vdd, elec) / knee_source, sharpness_source);
+        exponent_sink = sharpness_sink + set_sink * sharpness_slope_sink;
+        exponent_source = sharpness_source + set_source * sharpness_slope_source;
+        headroom_sink = headroom(V(elec, gnd) / knee_sink, exponent_sink);
+        headroom_source = headroom(V(vdd, elec) / knee_source, exponent_source);
 
-        I(elec, gnd) <+ set_sink * headroom_sink;
-        I(vdd, elec) <+ set_source * headroom_source;
+        // an enable at half vdig steers the set current from the dummy path to elec. The dummy
+        // path leads to the opposite rail, so both sides draw it from vdd to gnd.
+        steer_sink = 0.5 + 0.5 * tanh((V(sink_enable, gnd) - 0.5 * V(vdig, gnd)) / 0.05);
+        steer_source = 0.5 + 0.5 * tanh((V(source_enable, gnd) - 0.5 * V(vdig, gnd)) / 0.05);
+
+        I(elec, gnd) <+ steer_sink * set_sink * headroom_sink;
+        I(vdd, elec) <+ steer_source * set_source * headroom_source;
+        I(vdd, gnd) <+ (1 - steer_sink) * set_sink + (1 - steer_source) * set_source;
 
         I(vdd, gnd) <+ iq_vdd + iq_vdd_slope * (V(vdd, gnd) - iq_vdd_at);
         I(vdig, gnd) <+ iq_vdig;
