@@ -134,13 +134,13 @@ proc fit_knee {drops ratios sharpness} {
     return [list $knee [fit_error $drops $ratios $knee $sharpness]]
 }
 
-# sharpness from 1 to 64 in quarter octaves, each with its best knee, refined by golden section
+# sharpness from 1 to 64 in half octaves, each with its best knee, refined by golden section
 # between the neighbours of the best step
 proc fit_headroom {drops ratios} {
     set best_error Inf
     set best_step 0
-    for {set step 0} {$step <= 24} {incr step} {
-        set error [lindex [fit_knee $drops $ratios [expr {2.0 ** ($step / 4.0)}]] 1]
+    for {set step 0} {$step <= 12} {incr step} {
+        set error [lindex [fit_knee $drops $ratios [expr {2.0 ** ($step / 2.0)}]] 1]
         if {$error < $best_error} {
             set best_error $error
             set best_step $step
@@ -149,7 +149,7 @@ proc fit_headroom {drops ratios} {
     set function [list apply {{drops ratios octaves} {
         lindex [fit_knee $drops $ratios [expr {2.0 ** $octaves}]] 1
     }} $drops $ratios]
-    set sharpness [expr {2.0 ** [golden_minimum $function [expr {max($best_step - 1, 0) / 4.0}] [expr {min($best_step + 1, 24) / 4.0}] 20]}]
+    set sharpness [expr {2.0 ** [golden_minimum $function [expr {max($best_step - 1, 0) / 2.0}] [expr {min($best_step + 1, 12) / 2.0}] 20]}]
     return [list [lindex [fit_knee $drops $ratios $sharpness] 0] $sharpness]
 }
 
@@ -202,7 +202,7 @@ foreach bit {0 1 2 3 4} {
     foreach line {0 1 2 3 4} {
         lappend ramps "alter vd$line dc = [expr {$line == $bit ? $vdd : 0}]"
     }
-    lappend ramps "tran 10m 0.44 0 10m" "let drop_snk = v(elec_snk)" "let drop_src = v(vdd) - v(elec_src)"
+    lappend ramps "tran 5m 0.44 0 5m" "let drop_snk = v(elec_snk)" "let drop_src = v(vdd) - v(elec_src)"
     lappend ramps "let isnk = -i(velec_snk)" "let isrc = i(velec_src)" "settype voltage drop_snk drop_src"
     lappend ramps "write ramp_[expr {1 << $bit}].raw drop_snk drop_src isnk isrc"
 }
@@ -254,7 +254,8 @@ let isrc = i(velec_src)
 settype voltage drop_snk drop_src
 write ramp_31.raw drop_snk drop_src isnk isrc
 
-* bits: 1 V to 0.4 V in 60 ms, then 10 mV a step
+* bits: 1 V to 0.4 V in 60 ms, then 5 mV a step, because the fitted sharpness of a code
+* scatters with where its knee falls between the steps of a coarser ramp
 alter @velec_snk[pwl] = [ 0 1.0 0.06 0.4 0.44 0.02 ]
 alter @velec_src[pwl] = [ 0 -1.0 0.06 -0.4 0.44 -0.02 ]
 @RAMPS@
