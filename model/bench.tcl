@@ -588,14 +588,18 @@ foreach polarity $polarities {
             set phase_delivered [measure::charge $times $delivered 5e-6 205e-6]
             set phase_drawn [measure::charge $times $drawn 5e-6 205e-6]
             set total_drawn [measure::charge $times $drawn $start 210e-6]
-            if {$phase_drawn <= 0} {
-                fail "no energy drawn in phase $tag"
+            if {$phase_drawn <= 0 || $phase_delivered <= 0} {
+                fail "phase $tag draws $phase_drawn J and delivers $phase_delivered J"
             }
             set settling [expr {$supply * [set_current $polarity $code] * 10e-6}]
             if {$total_drawn - $phase_drawn < $settling} {
                 fail "phase $tag draws [expr {$total_drawn - $phase_drawn}] J while it settles, under the $settling J of its code current"
             }
-            set efficiency [expr {100.0 * [measure::charge $times $delivered $start 210e-6] / $total_drawn}]
+            set total_delivered [measure::charge $times $delivered $start 210e-6]
+            if {$total_delivered - $phase_delivered > 1e-3 * $phase_delivered} {
+                fail "phase $tag delivers [expr {$total_delivered - $phase_delivered}] J to the load while it settles"
+            }
+            set efficiency [expr {100.0 * $total_delivered / $total_drawn}]
             set without [expr {100.0 * $phase_delivered / $phase_drawn}]
             puts $table "$polarity,$supply,$code,$efficiency,$without"
             if {$supply == 2.5 && $code == 31} {
