@@ -559,34 +559,71 @@ The Verilog-A module ``minstim_driver`` (``model/minstim_driver.va``) models
 both drivers and the quiescent current of the channel. ``make model`` compiles
 it with OpenVAF for ngspice. Each side sets its current from the code and
 holds it down to a knee in the driver drop, below which the current follows
-the drop:
+the drop. The knee and its sharpness n both grow linearly with the set
+current:
 
 .. math::
 
    I_\mathrm{set} = I_\mathrm{LSB} \sum_{b=0}^{4} 2^b (1 + e_b) d_b, \qquad
-   V_\mathrm{knee} = V_\mathrm{unit} + I_\mathrm{set} R_\mathrm{cas}
+   V_\mathrm{knee} = V_\mathrm{unit} + I_\mathrm{set} R_\mathrm{cas}, \qquad
+   n = n_0 + n_1 I_\mathrm{set}
 
 .. math::
 
-   I = I_\mathrm{set} \, h\left(\frac{V_\mathrm{drop}}{V_\mathrm{knee}}\right), \qquad
+   I = s \, I_\mathrm{set} \, h\left(\frac{V_\mathrm{drop}}{V_\mathrm{knee}}\right), \qquad
    h(x) = \frac{x}{\left(1 + |x|^n\right)^{1/n}}
 
-The drop is V(ELEC) for the sink and VDD - V(ELEC) for the source. VDD draws
+The drop is V(ELEC) for the sink and VDD - V(ELEC) for the source. The factor
+s follows the side's enable input and switches from 0 to 1 as the input
+crosses half of VDIG. While it is 0, the set current flows from VDD to GND
+through the dummy path and none reaches ELEC. VDD also draws
 ``iq_vdd + iq_vdd_slope (VDD - 2.5 V)``, and VDIG and IBIAS draw the constants
-``iq_vdig`` and ``iq_ibias``.
+``iq_vdig`` and ``iq_ibias``. The codes are the instance parameters
+``code_sink`` and ``code_source``.
+
+.. list-table:: Ports of ``minstim_driver``
+   :header-rows: 1
+
+   * - Port
+     - Function
+   * - elec
+     - electrode
+   * - sink_enable, source_enable
+     - enables of the two sides, at VDIG levels
+   * - vdd, vdig, gnd
+     - supplies and ground
+   * - ibias
+     - bias pin
 
 The model bench (``model/bench.tcl``) fits every parameter at each corner
 from transistor decks of both drivers with the bias block, the core
-extracted. The LSB is the code-31 current at 1 V drop over 31, and each bit
-error comes from that bit alone at 1 V. The knee and the sharpness n are
-fitted by least squares to the code-31 ramp, and a second knee to a code-1
-ramp from 0.4 V to 20 mV. The cascode resistance is the difference of the two
-knees over the difference of their currents, and the unit drop is what remains
-of the code-1 knee. The quiescent currents come from a transient of the whole
-channel, idle and powered up, at 2.5 V and 4.6 V. The sharpness search stops
-at 64, which the sink fit at ff_4v6_70c reaches.
+extracted. Each bit is simulated alone while the driver drop falls from 1 V to
+0.4 V and then to 20 mV in 5 mV steps. The bit currents at 1 V give the
+current steps: the LSB is their sum over 31, and each bit error is that bit
+against its share of the sum. A knee and a sharpness are fitted by least
+squares to each of the ramps of codes 2, 4, 8 and 16, and least-squares lines
+through them against the set current give the unit drop and the cascode
+resistance, and n\ :sub:`0` and n\ :sub:`1`. The sharpness search stops at 64.
+The quiescent currents come from a transient of the whole channel, idle and
+powered up with both enables low, at 2.5 V and 4.6 V.
 
-.. list-table:: Fitted parameters, make sweeps (sink / source)
+Two transistor ramps are held out of the fit, and no parameter is taken from
+them:
+
+- The code-31 ramp from 1.25 V to 50 mV gives ``fs_error_pct``, the largest
+  difference between model and transistors over drops of 0.3 to 1.2 V as a
+  share of the transistors' code-31 current at 1 V. This is the figure of the
+  ``model_agreement`` row.
+- The code-1 ramp below 1 V gives ``code1_error_pct``, the largest difference
+  over the ramp, model less transistors, as a share of the code-1 current at
+  1 V. That current is bit 0 of the fit, so only the headroom is held out. The
+  figure is printed only.
+
+The tables below come from ``signoff sim signoff/minstim.toml model`` at each
+corner on commit 7332756, with SNK_EN and SRC_EN added to the macro's
+subcircuit as unused pins.
+
+.. list-table:: Fitted parameters (sink / source)
    :header-rows: 1
 
    * - Parameter
@@ -594,29 +631,37 @@ at 64, which the sink fit at ff_4v6_70c reaches.
      - ss_2v5_0c
      - ff_4v6_70c
    * - ``lsb`` (uA)
-     - 20.017 / 20.006
-     - 20.003 / 19.982
+     - 20.018 / 20.006
+     - 20.003 / 19.996
      - 20.053 / 20.021
    * - largest bit error (%)
-     - 0.0018 / 0.0061
-     - 0.0014 / 0.156
-     - 0.0028 / 0.0028
+     - 0.0010 / 0.0034
+     - 0.0008 / 0.084
+     - 0.0017 / 0.0016
    * - ``unit_drop`` (mV)
-     - 100.7 / 100.4
-     - 108.2 / 110.8
-     - 92.5 / 92.7
+     - 100.7 / 100.5
+     - 108.2 / 110.7
+     - 92.5 / 92.8
    * - ``cascode_resistance`` (Ohm)
-     - 41.4 / 57.6
-     - 51.3 / 77.5
-     - 36.8 / 46.2
-   * - ``sharpness``
-     - 22.6 / 26.9
-     - 16.0 / 13.5
-     - 64.0 / 32.0
+     - 40.5 / 57.1
+     - 50.2 / 76.7
+     - 36.3 / 45.9
+   * - ``sharpness``, n\ :sub:`0`
+     - 17.45 / 21.29
+     - 13.85 / 15.92
+     - 23.39 / 29.05
+   * - ``sharpness_slope``, n\ :sub:`1` (1/mA)
+     - 6.49 / 11.50
+     - 1.74 / -5.77
+     - 12.64 / 7.98
    * - knee at code 31 (mV)
-     - 126.4 / 136.2
-     - 140.0 / 158.9
-     - 115.4 / 121.4
+     - 125.9 / 135.9
+     - 139.3 / 158.2
+     - 115.0 / 121.3
+   * - sharpness at code 31
+     - 21.5 / 28.4
+     - 14.9 / 12.3
+     - 31.2 / 34.0
    * - ``iq_vdd`` at 2.5 V (uA)
      - 226.4
      - 225.7
@@ -634,10 +679,17 @@ at 64, which the sink fit at ff_4v6_70c reaches.
      - 9.99
      - 10.02
 
-The bench compares the model with the transistor ramp over drops of 0.3 to
-1.2 V and simulates one phase of each polarity into the electrode load.
+Each driver's code is presented 5 us before its ELEC enable rises and held
+5 us after it falls, and for those 10 us of each phase the code's full current
+flows from VDD through the dummy path. The bench therefore simulates one phase
+of each polarity, code and supply into the electrode load for 210 us, with the
+enable asserted for the middle 200 us, and takes efficiency as the energy
+delivered over the energy drawn from VDD, VDIG and the IBIAS pin in all
+210 us. In the runs of commit 7332756 the settling lowers efficiency at full
+scale and 2.5 V from 39.5% for the 200 us at ELEC alone to 37.6%, at every
+corner.
 
-.. list-table:: Model figures, make sweeps (sink / source)
+.. list-table:: Model figures (sink / source)
    :header-rows: 1
 
    * - Figure
@@ -646,21 +698,30 @@ The bench compares the model with the transistor ramp over drops of 0.3 to
      - ff_4v6_70c
    * - ``fs_error_pct`` (%)
      - 0.0009 / 0.0036
-     - 0.0007 / 0.0987
+     - 0.0007 / 0.097
      - 0.0013 / 0.0016
+   * - ``code1_error_pct`` (%)
+     - -1.76 / -1.31
+     - -2.19 / -1.87
+     - -1.41 / -1.08
    * - ``efficiency_pct`` at 2.5 V, code 31 (%)
-     - 39.55 / 39.52
+     - 37.66 / 37.64
+     - 37.66 / 37.64
+     - 37.67 / 37.59
+   * - the same without settling (%)
+     - 39.54 / 39.52
      - 39.54 / 39.52
      - 39.55 / 39.47
 
-The largest model error, 0.099% on the source side at ss_2v5_0c, comes from
-the bit errors there. The five source bits measured alone add up to 0.07% more
-than code 31 measured at once, and the model adds them. This is well inside
-the 2% of the ``model_agreement`` row. Efficiency at full scale and 2.5 V is
-39.5% at every corner and misses the 40% of the stretch row. At that point
-the quiescent current of about 236 uA is more than a quarter of the current
-drawn, and efficiency falls to 21% at 4.6 V because the extra supply is
-dropped across the driver.
+The largest ``fs_error_pct``, 0.097% on the source side at ss_2v5_0c, comes
+from the bit errors there. The five source bits measured alone add up to
+0.07% more than code 31 measured at once, and the model adds them. This is
+well inside the 2% of the ``model_agreement`` row. ``code1_error_pct`` is
+largest between 95 and 117 mV, just above the knee, where the transistor
+current leaves regulation more abruptly than h(x) allows. Efficiency misses
+the 40% of the stretch row. At full scale and 2.5 V the quiescent current of
+about 236 uA is more than a quarter of the current drawn, and efficiency falls
+to 20% at 4.6 V because the extra supply is dropped across the driver.
 
 Pulse sequence
 --------------
