@@ -172,7 +172,7 @@ test settling-empty {an empty window fails} -body {
 
 # channel figures from a synthetic record of codes 18 and 28: a source pulse of the
 # balancing pass after reset, which must not count, then four sink balance pulses and a
-# back-to-back pair. Each pulse has a 1 mA peak and a 0.5 us tail after its code lines fall.
+# back-to-back pair. Each pulse has a 1 mA peak and a 0.5 us tail after its enable falls.
 proc channel_figures {raw} {
     global root
     set ::env(SIGNOFF_VDIG) 1.8
