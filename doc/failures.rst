@@ -343,7 +343,10 @@ Efficiency below its stretch figure
    readout and the window comparators stay biased through the phases,
    although they idle while the drivers run. Powering them down during the
    phases is the next step; their share of the 236 uA was not measured, and
-   the change is not made.
+   the change is not made. With the pulse start through the dummy path, each
+   phase also draws 10 us of full-scale current from VDD into the dummy
+   cascode, and the model bench counts it: 37.59 to 37.67% at the three
+   corners (``signoff sim`` of the model bench on commit 7332756).
 
 Logic
 -----

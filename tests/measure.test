@@ -210,6 +210,41 @@ test channel-balance {six balance pulses, their peaks and tails counted, the pai
     set result
 } -result {6 1 1 1 1 1 1}
 
+# the same record with every code line held high throughout: the pulses come from the enables
+# alone, because the codes lead and trail them by half a clock cycle
+test channel-enables {code lines held high change no figure} -body {
+    set source [open [file join $cases channel.raw.txt]]
+    set lines [split [read $source] "\n"]
+    close $source
+    set codes {}
+    set count 0
+    foreach line $lines {
+        if {[regexp {^\t(\d+)\tv\((snk|src)\d\)\t} $line -> index]} {
+            lappend codes $index
+        }
+        regexp {^No\. Variables: (\d+)} $line -> count
+    }
+    set record [makeFile {} channel_codes_high.raw.txt]
+    set target [open $record w]
+    set values 0
+    set variable 0
+    foreach line $lines {
+        if {$line eq "Values:"} {
+            set values 1
+        } elseif {$values && $line ne ""} {
+            if {[lsearch -exact $codes $variable] >= 0} {
+                regsub {\S+$} $line 1.800000000000000e+00 line
+            }
+            set variable [expr {($variable + 1) % $count}]
+        }
+        puts $target $line
+    }
+    close $target
+    set original [channel_figures [file join $cases channel.raw.txt]]
+    set figures [channel_figures $record]
+    expr {[llength $codes] == 10 && $figures eq $original}
+} -result 1
+
 test channel-truncated {a truncated channel record fails} -body {
     channel_figures [file join $cases truncated.raw.txt]
 } -returnCodes error -match glob -result {*truncated*}
