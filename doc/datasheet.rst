@@ -49,7 +49,9 @@ Every 1.8 V control line enters the macro through a kit standard cell at VDIG
 and then a level shifter to VDD. The comparator outputs return through a
 VDD-to-VDIG shifter and a kit inverter.
 
-The drawn core contains the two arrays and the two servo amplifiers. It passes
+The drawn core contains the two arrays, each with its lower, ELEC and dummy
+cascodes, and the two servo amplifiers with their settle detectors and gate
+drivers. It passes
 DRC in KLayout and Magic and LVS in netgen, and is simulated from its Magic
 extraction (capacitance only).
 
@@ -64,11 +66,11 @@ extraction (capacitance only).
    * - sink_array
      - 28,428 um2
    * - source_array
-     - 28,629 um2
+     - 32,589 um2
    * - servo_amp_sink
-     - 34,420 um2
+     - 39,210 um2
    * - servo_amp_source
-     - 27,474 um2
+     - 32,952 um2
 
 Pins
 ----

@@ -75,7 +75,7 @@ xsettled_reset settled start_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad
 xsettled_inv_p settled_b settled VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xsettled_inv_n settled_b settled GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
-* electrode connect = nand(EN, settled), low active
+* electrode connect = nand(EN, settled), low active, logic devices
 xconnect_pa connect_b EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xconnect_pb connect_b settled VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xconnect_na connect_b EN connect_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
@@ -84,7 +84,8 @@ xconnect_nb connect_mid settled GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 a
 * dummy path while the code is present, until the electrode is connected and its cascode is on:
 * dummy_b = nand(start, not(connect and upper_on)). The dummy lets go only once the upper gate is
 * near the rail, because a dummy that moves first drags split along as a source follower and the
-* upper cascode then drains it into the electrode.
+* upper cascode then drains it into the electrode. Logic devices as above; the sense inverter has
+* a strong pfet and a weak nfet, so it reads the gate as on only within about 1 V of vdd.
 xupper_on_p upper_on_b VCU VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xupper_on_n upper_on_b VCU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xhandover_pa handover_mid connect_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
@@ -105,8 +106,8 @@ xdummy_sink dummy_low IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.6 as=
 xdummy_c VCD GND sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * loop release about 0.25 us after start, 2.5 uA into 0.75 pF up to a skewed inverter's threshold,
-* once RET and the upper cascode gate have ramped, so the loop never winds up against an electrode
-* that has no headroom yet
+* once the dummy cascode gate has ramped, so the loop never winds up against a split node that has
+* no headroom yet
 xlate_limit late_mid pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=6 as=6 pd=21.2 ps=21.2
 xlate_p release start_b late_mid VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xlate_n release start_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2

@@ -78,7 +78,8 @@ xconnect_inv_p connect connect_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 
 xconnect_inv_n connect connect_b GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.6 as=0.6 pd=3.2 ps=3.2
 
 * dummy path while the code is present, until the electrode is connected and its cascode is on:
-* dummy = not nand(start, nand(connect, upper_on)), as on the sink side
+* dummy = not nand(start, nand(connect, upper_on)), as on the sink side; the sense inverter has a
+* weak pfet and a strong nfet, so it reads the gate as on only within about 1 V of ground
 xupper_on_p upper_on VCU VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.6 as=0.6 pd=3.2 ps=3.2
 xupper_on_n upper_on VCU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=2.4 as=2.4 pd=9.2 ps=9.2
 xhandover_pa handover_b connect VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
@@ -99,7 +100,7 @@ xdummy_source dummy_high pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=1
 xdummy_c VCD VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * loop release about 0.06 us after start, 2.5 uA into 0.15 pF down to a skewed inverter's threshold,
-* once the upper cascode gate has ramped and the deselected gates have settled
+* once the dummy cascode gate has ramped and the deselected gates have settled
 xlate_p release_b start VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xlate_n release_b start late_mid GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xlate_limit late_mid IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=5 l=10 ad=3 as=3 pd=11.2 ps=11.2

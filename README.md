@@ -83,9 +83,9 @@ The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its plante
 | Leaf | Area |
 |---|---|
 | sink_array | 28,428 um2 |
-| source_array | 28,629 um2 |
-| servo_amp_sink | 34,420 um2 |
-| servo_amp_source | 27,474 um2 |
+| source_array | 32,589 um2 |
+| servo_amp_sink | 39,210 um2 |
+| servo_amp_source | 32,952 um2 |
 
 ![drawn core](doc/core_layout.png)
 
