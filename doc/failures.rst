@@ -296,6 +296,20 @@ MIM capacitor spacing
    spacing, and separate capacitors placed 1 um apart broke capm.11. Straps
    land on the plate spine's end, and capacitors sit 1.5 um apart.
 
+Stubs of one net too close
+   In the redrawn sink servo two stubs of the same net stood 0.395 um apart,
+   and their second-metal vias came 0.195 um apart (via2.2 and m2.2). The
+   stub check guards only stubs of different nets, so the lower row was
+   placed again with the stubs of a net either aligned or at least 0.6 um
+   apart.
+
+Shared track shorted by a moved row
+   Two nets may share a channel track where their spans do not overlap.
+   When the sink servo's settle load moved out of the logic row and the row
+   started 12 um further left, the spans of settle_out and start_b met on
+   their shared track, and LVS found start_b merged into another net. The
+   row keeps its old starting point, clear of the shared spans.
+
 Blocks
 ------
 
