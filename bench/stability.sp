@@ -65,9 +65,19 @@ cdl_src cap_src vdd 500n
 lhold_src elec_src hold_src 1
 vhold_src hold_src vdd -1.0
 
-* the settled flags start set, as they stand through a pulse; from the bare operating point every
-* stepping method failed at ff_4v6_70c and the transient fallback left both servos in hold
+* the servos' flags and gates start as they stand through a pulse. Every stepping method failed at
+* ff_4v6_70c and at four crossed corners, and the transient fallback, in which the 1 H holds leave
+* the electrodes far from their levels, left both servos in hold. Dynamic gmin stepping folds near
+* 2e-7 S, where the 1 uA pull-ups of the held flags lose to gmin; with a floor of 1e-10 S source
+* stepping converges, and a node would need 10 GOhm for the floor to move the loop gain
+.option gmin=1e-10
 .nodeset v(xservo_snk.settled)={vdd} v(xservo_snk.settled_b)=0 v(xservo_src.settled)={vdd} v(xservo_src.settled_b)=0
++ v(xservo_snk.start)={vdd} v(xservo_snk.start_b)=0 v(xservo_snk.release)={vdd} v(xservo_snk.loop_off)=0
++ v(xservo_snk.connect_b)=0 v(xservo_snk.handover)={vdd} v(xservo_snk.handover_b)=0 v(xservo_snk.dummy_b)={vdd}
++ v(vcu_snk)={vdd} v(vcd_snk)=0
++ v(xservo_src.start)={vdd} v(xservo_src.start_b)=0 v(xservo_src.release_b)=0 v(xservo_src.loop_on)={vdd}
++ v(xservo_src.connect)={vdd} v(xservo_src.connect_b)=0 v(xservo_src.handover_b)=0 v(xservo_src.dummy)=0
++ v(vcu_src)=0 v(vcd_src)={vdd}
 
 .csparam vdd_value = {vdd}
 

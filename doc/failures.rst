@@ -239,13 +239,19 @@ Source servo first stage at sf, 2.5 V, 0 C
    and 1.44 V, and every sink servo device at least 0.5 V. The source's full
    scale there went from 615.8 to 619.7 uA.
 
-Stability operating point with the held flag
+Stability operating point with the held flags
    With the held flags in the drivers, every stepping method failed in the
-   stability deck's operating point at ff_4v6_70c, and the transient
-   fallback left both servos in hold, so no servo loop crossed unity gain.
-   The deck now sets both flags with ``.nodeset``, as they stand through a
-   pulse; source stepping then converged, and the nine margins were 57.3
-   to 88.1 degrees.
+   stability deck's operating point at ff_4v6_70c (extracted core) and at
+   four of the eight crossed corners, and the transient fallback, in which
+   the 1 H holds leave the electrodes far from their levels, left the servos
+   in hold, so their loops at code 31 crossed no unity gain. Setting the
+   flags and gates with ``.nodeset`` alone did not help. Dynamic gmin
+   stepping stalls near 1.9e-7 S at sf, 2.5 V, 0 C, where the flags' 1 uA
+   pull-ups lose to gmin, and source stepping fails at the default gmin of
+   1e-12 S. With the nodesets and a gmin of 1e-11 S source stepping
+   converged there with every flag set, but not at ss_2v5_0c, where 3e-11,
+   1e-10 and 1e-9 S converged. The deck sets the nodesets and 1e-10 S, a
+   conductance that only a node of 10 GOhm or more would notice.
 
 Peak at wake-up
    At wake-up the enable is present before the loop has settled, and the
