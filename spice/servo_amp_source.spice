@@ -9,11 +9,13 @@ xbias_p pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=10 ad=6 as=6 pd=
 * tail, 10 uA; the current sets the load mirror pole near 6 MHz
 xtail tail IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2 ps=41.2
 
-* input pair, 0.18 mV sigma each at 2000 um2; body effect raises vgs, which gives the loads headroom
+* input pair, 0.18 mV sigma each at 2000 um2, long and narrow so that its vgs, with body effect,
+* leaves 0.17 V across it at sf, 2.5 V, 0 C; at w = 200 um, l = 10 um it had 30 mV there
 xin_n n1 INN tail GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=60 as=60 pd=201.2 ps=201.2
 xin_p n2 INP tail GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=20 ad=60 as=60 pd=201.2 ps=201.2
 
-* loads, weak inversion so vsg stays near the threshold; 960 um2 trades 0.4 mV sigma against the mirror pole
+* loads, short and wide in weak inversion so vsg stays near the threshold; 960 um2 trades 0.4 mV
+* sigma against the mirror pole
 xload_n n1 n1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=6 ad=96 as=96 pd=321.2 ps=321.2
 xload_p n2 n1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=160 l=6 ad=96 as=96 pd=321.2 ps=321.2
 
@@ -53,8 +55,8 @@ xupper_limit upper_mid IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=3.6 as
 xupper_c VCU VDD sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * settle detector, the mirror image of the sink side's, with wide loads in weak inversion: their
 * source-gate voltage stays about 0.2 V under the pair's gate-source voltage, which keeps the pair
-* in saturation with its gates 0.1 V under VDD at 2.5 V. With a current load from pbias the pair
-* sat in triode at sf, 2.5 V, 0 C and the flag never set.
+* in saturation with its gates 0.1 V under VDD at 2.5 V. With loads of w = 10 um, l = 10 um the
+* pair sat in triode at sf, 2.5 V, 0 C and the flag never set.
 xsettle_tail settle_tail IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=1.2 as=1.2 pd=5.2 ps=5.2
 xsettle_outd settle_out INN settle_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=4 ad=9.6 as=9.6 pd=33.2 ps=33.2
 xsettle_repd settle_diode INP settle_tail GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=14.4 as=14.4 pd=49.2 ps=49.2
