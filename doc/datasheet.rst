@@ -18,6 +18,15 @@ follows the drain of the replica. The headroom of a driver is therefore 100 mV
 plus one cascode. Source and sink current must match, because any difference
 between the cathodic and anodic charge stays in the tissue.
 
+Each pulse starts from a settled loop. Half a clock cycle before a driver's
+ELEC enable, its code is applied and the current flows through a dummy upper
+cascode to the opposite rail with the servo loop closed. A settle detector in
+the servo sets a held flag once the common drain is within about 15 mV of the
+replica drain, and ELEC connects at the later of the enable and that flag. The
+current is then steered from the dummy cascode to the ELEC cascode by two gate
+drivers that turn on fast and off slowly, and back again at the pulse end,
+half a cycle before the code is removed.
+
 A synthesisable SystemVerilog controller (``rtl/minstim_ctrl.sv``) sequences
 the pulse, reads the electrode through a readout amplifier and a ±50 mV window
 comparator, and issues small balance pulses of opposite polarity until the
