@@ -935,10 +935,11 @@ enable already present, so the electrode waits for the driver's settled flag.
 In the pulse sequence the cathodic code arrives half a cycle after power-down
 is released, and the enable half a cycle later.
 
-The fullscale, stability, readout and wakeup benches were also run once at
-eight crossed corners outside the locked three (``make crossed``, figures in
-``doc/crossed_corners.csv``), and met their rows everywhere except in two
-cases. The source side wakes
-in 7.31 us at sf, 2.5 V and 0 C in the run of commit 9db0ccd, and the stability bench finds no operating
-point at ss, 2.5 V and 0 C with low resistors and capacitors. Both are open in
-``signoff/pending``.
+The fullscale, stability, readout, wakeup and pulse benches were also run once
+at eight crossed corners outside the locked three (``make crossed`` on commit
+4ad41e5, figures in ``doc/crossed_corners.csv``). The peak current excess is at
+most 10.9 uA at every crossing, and every row is met everywhere except in two
+cases. The source side wakes in 5.0017 us at sf, 2.5 V and 0 C, where its
+reference loop's gate line overshoots at wake-up, and at ss, 2.5 V and 0 C with
+low resistors and capacitors the readout loop finds no unity-gain crossing from
+the stability bench's operating point. Both are open in ``signoff/pending``.

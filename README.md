@@ -98,7 +98,7 @@ The channel bench runs the whole channel, with the controller in d_cosim and the
 | ff_4v6_70c | 112.32 nC | 72.13 nC | 80.39 mV | 6 | 4.02 to 4.07 nC | -31.61 mV |
 | tt_3v3_27c, codes 18 and 28 | 72.03 nC | 112.08 nC | 80.09 mV | 6 | 3.96 to 4.01 nC | 32.45 mV |
 
-Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout and wakeup benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted. Its first run found the source side waking in 5.28 and 5.61 us at the two slow crossings at 2.5 V; the replica drain clamps mended those. The run of commit 9db0ccd, with the clamps, met every row at every crossing except two. The source wakes in 7.31 us at sf, 2.5 V, 0 C (7.43 us without the clamps), because the source servo's input pair runs in triode there; it is open in `signoff/pending` with its cause. The stability bench finds no operating point at ss, 2.5 V, 0 C with low resistors and capacitors; starting guesses in a scratch copy of the deck gave 59.6 degrees there but disturbed the operating points at the locked ss_2v5_0c, so that row is open in `signoff/pending` too. `doc/crossed_corners.csv` holds the figures of that run.
+Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout, wakeup and pulse benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted. In its run on commit 4ad41e5 (2026-12-21) the peak current excess is 0.38 to 10.9 uA at every crossing, and every row is met at every crossing except two. The source wakes in 5.0017 us at sf, 2.5 V, 0 C, against 7.31 us before its servo's first stage was given headroom; what is left is the source reference loop's gate-line overshoot at wake-up. At ss, 2.5 V, 0 C with low resistors and capacitors the readout loop finds no unity-gain crossing from the stability bench's operating point there, so signoff takes that run as unmeasured, although its eight driver margins were printed (59.3 to 87.1 degrees). Both are open in `signoff/pending` with their causes, and `doc/crossed_corners.csv` holds the figures of that run.
 
 Open, and listed in `signoff/pending` with its reason: the peak current excess at pulse starts (codes 18 and 31 overshoot by 0.3 to 0.75 mA), the balance pulse charge at ss_2v5_0c, and the efficiency stretch row (39.5% against 40%, from the model).
 
@@ -120,7 +120,7 @@ On a fresh machine with the tools above:
 | `make core-plot` | redraws `doc/core_layout.png` from the built layout with KLayout in batch (`$PYTHON_EXE`) |
 | `make sweeps` | outside CI: runs the model bench at the three corners and writes its full-scale curves and efficiency table to `doc/model_sweeps.csv` |
 | `make datasheet` | redraws the datasheet's curves (`doc/*.png`, gnuplot) from the last sign-off run in `build/signoff/minstim` and `doc/model_sweeps.csv` |
-| `make crossed` | outside CI: runs the fullscale, stability, readout and wakeup benches once at eight crossed corners (`crossed/crossed.toml`) and writes `doc/crossed_corners.csv` |
+| `make crossed` | outside CI: runs the fullscale, stability, readout, wakeup and pulse benches once at eight crossed corners (`crossed/crossed.toml`) and writes `doc/crossed_corners.csv` |
 
 CI runs `.ci/run`, which installs its Debian packages and then runs `make test`.
 
