@@ -267,16 +267,15 @@ limit.
 A figure marked *extracted core* comes from a simulation in which the four
 drawn core leaves are simulated from their Magic extraction and every other
 block from its schematic, with junction areas and wire-load estimates. The
-sign-off table of run 36d63a8 lists these rows as met on the schematic and
+sign-off table of run d18b088 lists these rows as met on the schematic and
 notes that the blocks outside the core are simulated from their SPICE
 netlists. The rows marked *model* come from the model bench, which fits the
 Verilog-A model of the output stage to transistor simulations of both drivers
 at each corner (see `Output stage model`_).
 
-Run 36d63a8 is ``make test`` in the clean-clone CI run of commit 36d63a8.
-The model rows come from ``make sweeps`` on commit 78c9218, which runs the
-model bench at the three corners, and the flow rows from
-``signoff sim signoff/minstim.toml flow`` on commit 808ddae.
+Run d18b088 is ``make test`` in the clean-clone CI run of commit d18b088
+(2026-12-21), in which both configurations gave SIGNOFF PASS. The model and
+flow rows come from the model and flow benches of the same run.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -291,133 +290,134 @@ model bench at the three corners, and the flow rows from
    * - fullscale
      - full-scale current, code 31, each polarity, 1 V driver drop
      - 589 to 651 uA
-     - 619.45 to 621.64 uA
+     - 619.85 to 621.64 uA
      - ss, ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - fullscale (core)
      - the same row in ``signoff/core.toml``, on the drawn core alone
      - 589 to 651 uA
-     - 619.45 to 621.64 uA
+     - 619.85 to 621.64 uA
      - ss, ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - compliance
      - full-scale current change as the driver drop falls from 1 V to 0.4 V
      - at most 2%
-     - 0.0107%
+     - 0.00074%
      - ss
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - mismatch
      - source minus sink full-scale current over their mean, mean and 3 sigma
        of 30 mismatch samples
      - -3 to 3%
-     - -2.15%
-     - ff
-     - extracted core, 36d63a8
+     - 2.88%
+     - ss
+     - extracted core, d18b088
    * - dnl
      - largest DNL of each polarity, LSB = I(31)/31
      - at most 0.5 LSB
-     - 0.0016 LSB
+     - 0.0001 LSB
      - ss
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - inl
      - largest INL of each polarity, against the line through zero and I(31)
      - at most 1 LSB
-     - 0.0074 LSB
+     - 0.0005 LSB
      - ss
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - imbalance_tt
      - electrode capacitor voltage at the end of the anodic phase, cathodic
        code 28, anodic code 18
      - 70 to 90 mV
-     - 79.90 mV
+     - 80.54 mV
      - tt only
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - residual_tt
      - electrode capacitor voltage 1 ms after the anodic phase, codes 28 and
        18, typical corner
      - -60 to 60 mV
-     - -31.20 mV
+     - -32.54 mV
      - tt only
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - residual
      - the same at every corner
      - -60 to 60 mV
-     - -34.25 mV
+     - -40.21 mV
      - ss
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - wakeup
      - power-down release to full-scale current within 2% of its final value
      - at most 5 us
-     - 4.61 us
+     - 4.70 us
      - ss
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - iq_active
      - quiescent current, active and idle, from VDD, VDIG and the IBIAS pin
      - at most 250 uA
-     - 241.0 uA
+     - 243.0 uA
      - tt only
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - iq_powerdown
      - supply current in power-down, IBIAS pin included
      - at most 1 uA
-     - 0.026 uA
+     - 0.030 uA
      - ff only
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - driver_stability
      - phase margin of every driver loop at codes 1 and 31
      - at least 45 deg
-     - 55.4 deg
+     - 56.5 deg
      - ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - readout_stability
      - phase margin of the readout amplifier in its feedback configuration
      - at least 45 deg
-     - 88.07 deg
+     - 88.09 deg
      - ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - model_agreement
      - full-scale current of the model against the transistors, driver drops
-       of 0.3 to 1.2 V
+       of 0.3 to 1.2 V, on the code-31 ramp that the fit never saw
      - at most 2%
-     - 0.099% (source)
+     - 0.0068% (source)
      - ss
-     - model, make sweeps
+     - model, d18b088
    * - efficiency
-     - stimulation efficiency at full scale and 2.5 V (stretch row)
+     - stimulation efficiency at full scale and 2.5 V, settling included
+       (stretch row)
      - at least 40%
-     - 39.47%, not met
-     - ff
-     - model, make sweeps
+     - 37.52%, not met
+     - ss
+     - model, d18b088
    * - logic_bench
      - failed checks of the controller's self-checking bench
      - 0
      - 0
      - no corner
-     - Icarus, 36d63a8
+     - Icarus, d18b088
    * - logic_reset
      - controller outputs unknown after reset
      - 0
      - 0
      - no corner
-     - Icarus, 36d63a8
+     - Icarus, d18b088
    * - flow_route
      - violations after detailed routing of the controller
      - 0
      - 0
      - no corner
-     - OpenROAD flow, 808ddae
+     - OpenROAD flow, d18b088
    * - flow_setup
      - worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 4996.5 ns
+     - 2496.3 ns
      - no corner
-     - OpenROAD flow, 808ddae
+     - OpenROAD flow, d18b088
    * - flow_hold
      - worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.205 ns
+     - 0.209 ns
      - no corner
-     - OpenROAD flow, 808ddae
+     - OpenROAD flow, d18b088
 
 .. list-table:: Rows of the project
    :header-rows: 1
@@ -434,45 +434,46 @@ model bench at the three corners, and the flow rows from
      - at most 2%
      - 0.099%
      - ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - channel_reversed
      - electrode capacitor voltage 1 ms after the anodic phase, cathodic code
        18, anodic code 28
      - -60 to 60 mV
-     - 32.45 mV
+     - 31.61 mV
      - tt only
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - balance_charge
      - charge of each balance pulse, tail included
      - 3.8 to 4.2 nC
-     - 4.56 nC, not met
-     - ss
-     - extracted core, 36d63a8
-   * - peak_excess
-     - peak electrode current less the settled current over a 20 us pulse and
-       its end, codes 1, 18 and 31 of each polarity
-     - at most 60 uA
-     - 754.08 uA, not met
+     - 3.92 to 4.07 nC
      - ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
+   * - peak_excess
+     - peak electrode current less the settled current, from the code edge
+       5 us before a 20 us pulse to 2 us after its end, codes 1, 18 and 31 of
+       each polarity
+     - at most 60 uA
+     - 8.75 uA
+     - ff
+     - extracted core, d18b088
    * - readout_gain
      - VRO minus VCM over the electrode voltage
      - 1.9 to 2.1
      - 1.975 to 2.021
      - ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - readout_settling
      - connect edge to VRO within 1% of its step
      - at most 5 us
      - 3.78 us
      - ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
    * - readout_pm
      - phase margin of rdo_ota in the connect phase
      - at least 60 deg
      - 88.40 deg
      - ff
-     - extracted core, 36d63a8
+     - extracted core, d18b088
 
 The channel bench runs the whole channel with the controller in d_cosim
 through one biphasic pulse and its balancing.

@@ -253,6 +253,22 @@ Stability operating point with the held flags
    1e-10 and 1e-9 S converged. The deck sets the nodesets and 1e-10 S, a
    conductance that only a node of 10 GOhm or more would notice.
 
+Source split pulled under the electrode at the gap
+   In the channel bench the gap's falling edge removes the sink code, starts
+   RET's fall from VDD and presents the anodic code at once. The source's
+   dummy cascode then pulls its split node down to about 1.2 V within tens
+   of nanoseconds, while the electrode still sits near VDD until RET has
+   fallen. The ELEC cascode's drain-to-body junction (its body is on split)
+   conducts, and the electrode sinks current with both enables low: -448 uA
+   for 0.35 us at tt_3v3_27c and -1.10 mA for 0.52 us at ff_4v6_70c
+   (0.13 and 0.39 nC), and -47 uA at ss_2v5_0c, in the channel bench of the
+   clean-clone CI run of commit d18b088. No row sees it: the pulse bench
+   presents each source code 5 us after RET has fallen, and the charge
+   figures integrate over the enables. Presenting the anodic code only
+   after RET has fallen (a longer gap, or RET falling a half cycle before
+   the code) or a slower dummy turn-on at the code edge would remove it;
+   neither is built, and the item is listed in the pending list.
+
 Peak at wake-up
    At wake-up the enable is present before the loop has settled, and the
    electrode connects at the detector's first trip, while the servo is
