@@ -251,7 +251,9 @@ Stability operating point with the held flags
    1e-12 S. With the nodesets and a gmin of 1e-11 S source stepping
    converged there with every flag set, but not at ss_2v5_0c, where 3e-11,
    1e-10 and 1e-9 S converged. The deck sets the nodesets and 1e-10 S, a
-   conductance that only a node of 10 GOhm or more would notice.
+   conductance that only a node of 10 GOhm or more would notice. At
+   tt_3v3_27c the nine margins with 1e-10 S were within 0.002 degrees of
+   those with 1e-11 S (single-bench runs on the extracted core).
 
 Source split pulled under the electrode at the gap
    In the channel bench the gap's falling edge removes the sink code, starts
