@@ -313,9 +313,9 @@ then rebuilt as below.
        flag, which a settle detector sets once the common drain is within
        about 15 mV of the replica drain and holds until the code goes. The
        wakeup bench releases pd with the code and the enable present.
-       The wake-up still peaks at 0.7 to 1.2 mA on the schematic, because
-       the flag is set at the first approach (design failures log, Peak at
-       wake-up).
+       The wake-up still peaks at 0.64 to 0.90 mA in run d18b088, because
+       the flag is set at the first approach while the reference loops are
+       still settling (design failures log, Peak at wake-up).
      - ``wakeup`` row at every corner and at the sf crossing
    * - 25
      - The overshoot budget was a charge and limited no peak. RET's ramp
