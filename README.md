@@ -47,7 +47,7 @@ Every 1.8 V control line enters through a kit standard cell at VDIG before its l
 
 Corners are tt_3v3_27c (tt, 3.3 V, 27 C, VDIG 1.8 V), ss_2v5_0c (ss, 2.5 V, 0 C, high R and C, VDIG 1.62 V) and ff_4v6_70c (ff, 4.6 V, 70 C, low R and C, VDIG 1.98 V). Only the model rows come from the model.
 
-The figures come from `make test` in the clean-clone CI run of commit d18b088 (2026-12-21, 05:25 to 06:02 UTC, 36.8 minutes on 8 cores with nothing else on the machine, over the 30-minute aim), in which `signoff run` gave SIGNOFF PASS for both `signoff/core.toml` and `signoff/minstim.toml`. The four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4, the two compliance rows ramp the driver drop in a 1 s transient instead of sweeping it, and the stability deck sets a gmin floor of 1e-10 S; the failures log (Simulation time, and Stability operating point with the held flags) gives what each of these moved. The last column gives the same rows on the extracted core before the pulse start was rebuilt, from the clean-clone CI run of commit 36d63a8 (2026-12-20). Each figure is the worst over the corners that its row names.
+The figures come from `make test` in the clean-clone CI run of commit d18b088 (2026-12-21, 05:25 to 06:02 UTC, 36.8 minutes on 8 cores with nothing else on the machine, over the 30-minute aim), in which `signoff run` gave SIGNOFF PASS for both `signoff/core.toml` and `signoff/minstim.toml`. The clean-clone CI run of commit f26b6f2, which changes only documents and the pending list, took 34.9 minutes (06:13 to 06:48 UTC) and gave the same figures. The four drawn core leaves are simulated from their Magic extraction (capacitance only) and every other block from its schematic, with junction areas and wire-load estimates. The long transients (channel, pulse, wakeup, iq) run at ngspice's default reltol of 1e-3 and everything else at 1e-4, the two compliance rows ramp the driver drop in a 1 s transient instead of sweeping it, and the stability deck sets a gmin floor of 1e-10 S; the failures log (Simulation time, and Stability operating point with the held flags) gives what each of these moved. The last column gives the same rows on the extracted core before the pulse start was rebuilt, from the clean-clone CI run of commit 36d63a8 (2026-12-20). Each figure is the worst over the corners that its row names.
 
 | Row | Limit | Worst, d18b088 | Corner | Worst, 36d63a8 |
 |---|---|---|---|---|
@@ -104,7 +104,7 @@ Crossed corners, outside CI: `make crossed` runs the fullscale, stability, reado
 
 The pulse bench gives peak excesses of 0.57 to 5.05 uA at tt_3v3_27c, 0.94 to 4.88 uA at ss_2v5_0c and 0.38 to 8.75 uA at ff_4v6_70c (run d18b088), against 52.6 to 754 uA before. In single-bench runs of the pulse bench on commit 411eb0e, whose circuits are those of d18b088, the sink reached 90% of its current within 0.10 to 0.14 us of each enable and the source within 0.16 to 0.30 us at ss_2v5_0c and ff_4v6_70c, and at each pulse end the current fell within about 0.2 us, so the two edges carry about the same charge. At wake-up the electrode connects at the settle detector's first trip, while the reference loops are still settling, and the current still peaks at 643 to 896 uA before it settles (design failures log, Peak at wake-up); no row holds that peak.
 
-Open, and listed in `signoff/pending` with its reason: the efficiency stretch row (37.5% against 40%, from the model, settling included), the source's wake-up at the sf, 2.5 V, 0 C crossing (5.0017 us) and the readout loop's operating point at the low-R crossing, both outside CI. The clean-clone CI time, 36.8 minutes, is over the 30-minute aim; the benches end about 29 minutes in, and the bit-4 fault's three linearity runs add about 7 minutes after them.
+Open, and listed in `signoff/pending` with its reason: the efficiency stretch row (37.5% against 40%, from the model, settling included), the source's wake-up at the sf, 2.5 V, 0 C crossing (5.0017 us) and the readout loop's operating point at the low-R crossing, both outside CI. The clean-clone CI time, 36.8 and 34.9 minutes in the two runs, is over the 30-minute aim; the benches end about 29 minutes in, and the bit-4 fault's three linearity runs add about 7 minutes after them.
 
 ## Tools
 
