@@ -21,7 +21,8 @@ between the cathodic and anodic charge stays in the tissue.
 Each pulse starts from a settled loop. Half a clock cycle before a driver's
 ELEC enable, its code is applied and the current flows through a dummy upper
 cascode to the opposite rail with the servo loop closed. A settle detector in
-the servo sets a held flag once the common drain is within about 15 mV of the
+the servo sets a held flag once the common drain is within about 15 mV (by
+design, not measured) of the
 replica drain, and ELEC connects at the later of the enable and that flag. The
 current is then steered from the dummy cascode to the ELEC cascode by two gate
 drivers that turn on fast and off slowly, and back again at the pulse end,

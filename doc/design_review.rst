@@ -311,7 +311,8 @@ then rebuilt as below.
      - high
      - ELEC connects at the later of the enable and the driver's settled
        flag, which a settle detector sets once the common drain is within
-       about 15 mV of the replica drain and holds until the code goes. The
+       about 15 mV of the replica drain (a design figure, not measured) and holds
+       until the code goes. The
        wakeup bench releases pd with the code and the enable present.
        The wake-up still peaks at 0.64 to 0.90 mA in run d18b088, because
        the flag is set at the first approach while the reference loops are

@@ -217,7 +217,9 @@ Settle detector on the wrong side at ss
    mirrored currents, and a 12% error in the ratio moves it past the
    replica drain; the currents were not measured. Both
    detectors now have mirror loads, and a 1:1.5 pair that trips about
-   15 mV before the replica drain, about six sigma of their offset.
+   15 mV before the replica drain, about six sigma of their offset, both
+   figures worked out from the sizes and the kit's mismatch coefficients
+   rather than measured.
 
 Settle detector headroom at 2.5 V
    The source detector's nfet pair, with its gates 0.125 V under VDD, had

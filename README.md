@@ -4,7 +4,7 @@ Minstim is one bipolar current-stimulator channel for a head-mounted, inductivel
 
 The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 devices sits at the electrode on each side, every unit in triode at 100 mV drain-source voltage, with no mirror after a DAC. A reference amplifier holds a replica unit at 100 mV while it carries the 20 uA reference, and a servo amplifier drives a regulating cascode so that the array's common drain follows the replica's drain. The headroom is therefore 100 mV plus one cascode.
 
-Each pulse starts from a settled loop. The controller presents a driver's code and RET half a clock cycle (5 us) before that driver's ELEC enable and removes them half a cycle after it. While the code is present and ELEC is not enabled, the code's full current flows through the lower cascode and a dummy upper cascode to the opposite rail (VDD for the sink, GND for the source) with the servo loop closed. A settle detector sets a held flag once the common drain is within about 15 mV of the replica drain, and ELEC connects at the later of the enable and that flag. Two gate drivers, each turning on at 30 uA and off at 2.5 uA, then steer the current from the dummy cascode to the ELEC cascode, and the dummy lets go only once the ELEC cascode's gate is near its rail, so the split node between the cascodes stays at its level. At the pulse end the current returns to the dummy path the same way, before the code is removed. Every bit gate rests on the gate line while its array is idle, and break-before-make switches ground only the deselected gates when a code arrives. On the sink side the upper cascodes also split the drain voltage, so that neither nfet reaches the 3 V where impact ionisation current would reach the electrode.
+Each pulse starts from a settled loop. The controller presents a driver's code and RET half a clock cycle (5 us) before that driver's ELEC enable and removes them half a cycle after it. While the code is present and ELEC is not enabled, the code's full current flows through the lower cascode and a dummy upper cascode to the opposite rail (VDD for the sink, GND for the source) with the servo loop closed. A settle detector sets a held flag once the common drain is within about 15 mV of the replica drain (a design figure from the pair's 1:1.5 ratio in weak inversion, not measured), and ELEC connects at the later of the enable and that flag. Two gate drivers, each turning on at 30 uA and off at 2.5 uA, then steer the current from the dummy cascode to the ELEC cascode, and the dummy lets go only once the ELEC cascode's gate is near its rail, so the split node between the cascodes stays at its level. At the pulse end the current returns to the dummy path the same way, before the code is removed. Every bit gate rests on the gate line while its array is idle, and break-before-make switches ground only the deselected gates when a code arrives. On the sink side the upper cascodes also split the drain voltage, so that neither nfet reaches the 3 V where impact ionisation current would reach the electrode.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics with their runs, the output-stage model, the pulse sequence and the main curves.
 
