@@ -780,13 +780,13 @@ pulse's code and RET can be presented at that edge.
      - VDD (GND at code 0)
      -
    * - GAP
-     - 1
-     - both idle
+     - 2
+     - both idle; RET falls at the first falling edge, once the sink has let go of ELEC
      - GND
      -
    * - ANODIC
      - 20
-     - source at CODE_ANOD, its code from the falling edge in GAP
+     - source at CODE_ANOD, its code from the second falling edge in GAP, once RET is down
      - GND
      -
    * - READ_RESET

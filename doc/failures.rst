@@ -241,6 +241,28 @@ Source servo first stage at sf, 2.5 V, 0 C
    and 1.44 V, and every sink servo device at least 0.5 V. The source's full
    scale there went from 615.8 to 619.7 uA.
 
+Reference bias lines at wake-up
+   After the source servo's first stage was given headroom, the source
+   still woke in 5.0017 us at the sf, 2.5 V, 0 C crossing (extracted core).
+   A wake-up run there with the bias and reference nodes saved (schematic)
+   split the time: the bias block's nmos and pmos lines were at their
+   levels 0.2 and 1.0 us after power-down's release, the source reference
+   amplifier's 2.5 uA bias line only 1.5 us after it, then the gate line
+   slewed for 1.2 us, undershot to 0.07 V, and the current settled 2.3 us
+   after the electrode connected. That bias line carried 750 um2 of gate,
+   600 um2 of it in the 30 uA pull-down (w = 60 um, l = 10 um); the sink
+   reference amplifier's pfet bias line likewise carried 1200 um2 in its
+   pull-up. The pull-downs are now w = 24 um, l = 4 um and w = 48 um,
+   l = 4 um, at the same ratio to their bias diodes, and the bias line
+   comes up 0.4 us sooner. Their current only slews the gate line, so its
+   accuracy is not needed. Schematic at sf, 2.5 V, 0 C: 4.71 to 4.16 us;
+   ss_2v5_0c: sink 4.02 to 3.21 us with its peak from 661 to 620 uA, source
+   4.46 to 4.01 us. Extracted core (signoff sim, one corner each): 4.424 us
+   at the sf crossing and 4.255 us at ss_2v5_0c, against 5.0017 and
+   4.70 us. The driver margins are 74.8 degrees or more at ss_2v5_0c
+   (schematic) and 56.5 degrees at ff_4v6_70c (extracted core), as before. This was the third attempt on
+   the crossing after the replica drain clamps and the servo's headroom.
+
 Stability operating point with the held flags
    With the held flags in the drivers, every stepping method failed in the
    stability deck's operating point at ff_4v6_70c (extracted core) and at
@@ -268,10 +290,26 @@ Source split pulled under the electrode at the gap
    (0.13 and 0.39 nC), and -47 uA at ss_2v5_0c, in the channel bench of the
    clean-clone CI run of commit d18b088. No row sees it: the pulse bench
    presents each source code 5 us after RET has fallen, and the charge
-   figures integrate over the enables. Presenting the anodic code only
-   after RET has fallen (a longer gap, or RET falling a half cycle before
-   the code) or a slower dummy turn-on at the code edge would remove it;
-   neither is built, and the item is listed in the pending list.
+   figures integrate over the enables.
+
+   RET cannot fall earlier, at the rising edge that ends the cathodic
+   phase: the sink's ELEC gate takes about 1 us to turn off after its
+   enable falls (tt_3v3_27c, schematic), and an electrode pulled under the
+   sink's split node while that gate is still high would draw current out
+   of the sink's dummy path. A slower source dummy would race RET's fall,
+   whose speed is set apart from the dummy's. Fix: the gap is two cycles,
+   one more than the plan's (architecture, Operation).
+   RET falls at the falling edge of the first, 5 us after the sink's
+   enable, and the anodic code arrives at the falling edge of the second,
+   5 us after RET and 5 us before the source's enable. The Icarus bench
+   checks that no source code arrives within 2 us of a RET edge (31
+   failures on the one-cycle gap). Channel bench at tt_3v3_27c on the
+   schematic, with the inner nodes saved: RET falls in 0.5 us with +8.4 uA
+   through the pin capacitance and no current at ELEC afterwards; at the
+   code edge the source's split falls to 1.18 V with the electrode at
+   -0.22 V, and the only electrode current is a -19.7 uA edge of under
+   0.1 us, the split node's fall coupled through the ELEC cascode's
+   junction capacitance.
 
 Peak at wake-up
    At wake-up the enable is present before the loop has settled, and the

@@ -21,6 +21,9 @@ module minstim_ctrl (
 );
 
     localparam logic [4:0] PHASE_LAST = 5'd19;
+    // two gap cycles: RET falls at the falling edge of the first, once the sink has left ELEC, and
+    // the anodic code arrives at the falling edge of the second, once RET is down
+    localparam logic [4:0] GAP_LAST = 5'd1;
     localparam logic [4:0] BALANCE_CODE = 5'd20;
     localparam logic [5:0] RECOVERY_LIMIT = 6'd40;
 
@@ -142,7 +145,13 @@ module minstim_ctrl (
                 end
             end
 
-            GAP: state_next = ANODIC;
+            GAP: begin
+                count_next = count + 5'd1;
+                if (count == GAP_LAST) begin
+                    state_next = ANODIC;
+                    count_next = 5'd0;
+                end
+            end
 
             ANODIC: begin
                 count_next = count + 5'd1;

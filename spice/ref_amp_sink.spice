@@ -18,8 +18,10 @@ xload_p n2 n1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=10 ad=12 as=12 pd=41.2
 
 * second stage, wide for gm against the gate line
 xstage2 OUT n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 ad=120 as=120 pd=401.2 ps=401.2
-* 30 uA pull-up; at 10 uA the gate line slewed for 3.5 us at wake-up and the loop overshot
-xsource2 OUT pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=120 l=10 ad=72 as=72 pd=241.2 ps=241.2
+* 30 uA pull-up; at 10 uA the gate line slewed for 3.5 us at wake-up and the loop overshot. Short,
+* so that the bias line it hangs on charges at wake-up: at w = 120 um, l = 10 um it held 1200 um2 of
+* gate on the 2.5 uA line
+xsource2 OUT pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=4 ad=28.8 as=28.8 pd=97.2 ps=97.2
 
 * miller compensation, 3 pF; 1.5 pF left 51 deg at ss
 xcomp_a OUT zero sky130_fd_pr__cap_mim_m3_1 w=27 l=27

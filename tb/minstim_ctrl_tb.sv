@@ -7,6 +7,7 @@ module minstim_ctrl_tb;
     // a driver needs its code this long before and after its ELEC enable
     localparam real SETTLE = 2000.0;
     localparam int PHASE_CYCLES = 20;
+    localparam int GAP_CYCLES = 2;
     localparam int RUN_LIMIT = 400;
     // START passes two synchroniser flops and an edge flop
     localparam int START_CYCLES = 3;
@@ -195,6 +196,19 @@ module minstim_ctrl_tb;
             arrivals++;
         last_source_code = src_code;
         source_code_time = $realtime;
+    end
+
+    // the source's dummy path pulls its split node down, so a source code may only arrive once RET is
+    // down, or the electrode, still high with RET, forward-biases the ELEC cascode's well; read 1 ns
+    // after the code, so that a RET edge at the same instant has been seen
+    logic source_shown;
+    assign source_shown = (src_code != 5'd0);
+    always @(posedge source_shown) begin
+        #1;
+        if (rstn === 1'b1)
+            check(ret_vdd === 1'b0 && $realtime - 1.0 - ret_time >= SETTLE,
+                  $sformatf("source code arrived %0.1f us after RET switched",
+                            ($realtime - 1.0 - ret_time) / 1000.0));
     end
 
     always @(ret_vdd) begin
@@ -393,7 +407,7 @@ module minstim_ctrl_tb;
     endtask
 
     function automatic string phases(input int cath, input int anod);
-        return {".", repeated(cath != 0 ? "-" : ".", PHASE_CYCLES), ".",
+        return {".", repeated(cath != 0 ? "-" : ".", PHASE_CYCLES), repeated(".", GAP_CYCLES),
                 repeated(anod != 0 ? "+" : ".", PHASE_CYCLES)};
     endfunction
 
@@ -418,7 +432,7 @@ module minstim_ctrl_tb;
         start = 1'b0;
 
         // end of the anodic phase
-        repeat (2 * PHASE_CYCLES + 2 - 6) @(posedge clk);
+        repeat (2 * PHASE_CYCLES + 1 + GAP_CYCLES - 6) @(posedge clk);
         #1;
         imbalance = channel.present_voltage() - start_volts;
         check((imbalance - (anod - cath) * 8.0 * MILLIVOLT) < 0.05 * MILLIVOLT
@@ -465,7 +479,7 @@ module minstim_ctrl_tb;
         pulse_start(cath, anod);
         @(posedge clk);
         if (anodic)
-            repeat (PHASE_CYCLES + 1) @(posedge clk);
+            repeat (PHASE_CYCLES + GAP_CYCLES) @(posedge clk);
         #(cycles * PERIOD);
         rstn = 1'b0;
         #1;

@@ -60,6 +60,6 @@ save time v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk
 option reltol=1e-3
 * the run ends 25 us after the residual's instant, 1 ms after the anodic phase; with steps of up to
 * 1 us instead of 0.5 us and an end at 1.7 ms, every corner gave the same figures to five digits
-tran 0.2u 1.57m 0 1u
+tran 0.2u 1.58m 0 1u
 write channel.raw v(cap_top) v(ret) i(vload) v(pd) v(snk4) v(snk3) v(snk2) v(snk1) v(snk0) v(src4) v(src3) v(src2) v(src1) v(src0) v(snk_en) v(src_en) v(ret_vdd) v(ret_gnd) v(busy) v(fail)
 .endc
