@@ -252,9 +252,13 @@ Reference bias lines at wake-up
    after the electrode connected. That bias line carried 750 um2 of gate,
    600 um2 of it in the 30 uA pull-down (w = 60 um, l = 10 um); the sink
    reference amplifier's pfet bias line likewise carried 1200 um2 in its
-   pull-up. The pull-downs are now w = 24 um, l = 4 um and w = 48 um,
-   l = 4 um, at the same ratio to their bias diodes, and the bias line
-   comes up 0.4 us sooner. Their current only slews the gate line, so its
+   pull-up. The slew devices are now w = 23 um, l = 4 um and w = 45 um,
+   l = 4 um, and the bias line comes up 0.4 us sooner. A first cut at the
+   old ratios (w = 24 and 48 um) gave 31.2 and 31.7 uA instead of 30 uA at
+   tt, because the shorter devices mirror with more current, and raised the
+   active current from 243.0 to 246.5 uA in the clean-clone CI run of
+   commit e133b60; the widths were trimmed back to 30 uA by an operating
+   point of the two mirrors. Their current only slews the gate line, so its
    accuracy is not needed. Schematic at sf, 2.5 V, 0 C: 4.71 to 4.16 us;
    ss_2v5_0c: sink 4.02 to 3.21 us with its peak from 661 to 620 uA, source
    4.46 to 4.01 us. Extracted core (signoff sim, one corner each): 4.424 us

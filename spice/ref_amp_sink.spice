@@ -21,7 +21,7 @@ xstage2 OUT n2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=200 l=2 ad=120 as=120 pd=4
 * 30 uA pull-up; at 10 uA the gate line slewed for 3.5 us at wake-up and the loop overshot. Short,
 * so that the bias line it hangs on charges at wake-up: at w = 120 um, l = 10 um it held 1200 um2 of
 * gate on the 2.5 uA line
-xsource2 OUT pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=4 ad=28.8 as=28.8 pd=97.2 ps=97.2
+xsource2 OUT pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=45 l=4 ad=27 as=27 pd=91.2 ps=91.2
 
 * miller compensation, 3 pF; 1.5 pF left 51 deg at ss
 xcomp_a OUT zero sky130_fd_pr__cap_mim_m3_1 w=27 l=27

@@ -19,7 +19,7 @@ xstage2 OUT n2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=400 l=2 ad=240 as=240 pd=8
 * 30 uA pull-down; at 10 uA the gate line slewed for 3.5 us at wake-up and the loop overshot. Short,
 * so that the bias line it hangs on charges at wake-up: at w = 60 um, l = 10 um it held 750 um2 of
 * gate on the 2.5 uA line, which then took 0.6 us to come up
-xsink2 OUT IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 ad=14.4 as=14.4 pd=49.2 ps=49.2
+xsink2 OUT IB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=23 l=4 ad=13.8 as=13.8 pd=47.2 ps=47.2
 
 * miller compensation, 3 pF, because the 10 pF gate line puts the output pole near 4.5 MHz
 xcomp_a OUT zero sky130_fd_pr__cap_mim_m3_1 w=27 l=27
