@@ -41,7 +41,7 @@ lfeedback xreadout.feedback vro 1e12
 
 * the drivers wired from their leaves with the ELEC enables on, and an injection source at each
 * amplifier feedback input
-* loops: 1 sink servo, 2 sink reference, 3 source servo, 4 source reference
+* loops: 1 sink servo, 2 sink reference, 3 source servo, 4 source reference, 5 readout
 xarray_snk elec_snk outd_snk repd_snk vg_snk vc_snk vcu_snk vcd_snk idle_snk d0 d1 d2 d3 d4 vdd 0 sink_array
 vinj_servo_snk servo_in_snk outd_snk dc 0 ac 0
 xservo_snk repd_snk servo_in_snk vc_snk vcu_snk vcd_snk idle_snk vdd pd pdb ib_servo_snk vdd 0 servo_amp_sink
@@ -65,24 +65,51 @@ cdl_src cap_src vdd 500n
 lhold_src elec_src hold_src 1
 vhold_src hold_src vdd -1.0
 
-* the servos' flags and gates start as they stand through a pulse. Every stepping method failed at
-* ff_4v6_70c and at four crossed corners, and the transient fallback, in which the 1 H holds leave
-* the electrodes far from their levels, left both servos in hold. Dynamic gmin stepping folds near
-* 2e-7 S, where the 1 uA pull-ups of the held flags lose to gmin; with a floor of 1e-10 S source
-* stepping converges, and a node would need 10 GOhm for the floor to move the loop gain
+* the servos' flags and cascode gates held through 1 kOhm at the levels they keep through a pulse.
+* Their latches made the operating point a matter of luck: at ff_4v6_70c and four crossed corners
+* every stepping method failed with nodesets alone, and at ss_2v5_0c the transient fallback, in which
+* the 1 H holds leave the electrodes far from their levels, left loops with no unity-gain crossing.
+* The nodes are logic levels that sit still through a pulse, so the holds leave the loops as they are
+vflag_high flag_high 0 {vdd}
+rhold_xservo_snk_settled xservo_snk.settled flag_high 1k
+rhold_xservo_src_settled xservo_src.settled flag_high 1k
+rhold_xservo_snk_start xservo_snk.start flag_high 1k
+rhold_xservo_snk_release xservo_snk.release flag_high 1k
+rhold_xservo_snk_handover xservo_snk.handover flag_high 1k
+rhold_xservo_snk_dummy_b xservo_snk.dummy_b flag_high 1k
+rhold_vcu_snk vcu_snk flag_high 1k
+rhold_xservo_src_start xservo_src.start flag_high 1k
+rhold_xservo_src_loop_on xservo_src.loop_on flag_high 1k
+rhold_xservo_src_connect xservo_src.connect flag_high 1k
+rhold_vcd_src vcd_src flag_high 1k
+rhold_xservo_snk_settled_b xservo_snk.settled_b 0 1k
+rhold_xservo_src_settled_b xservo_src.settled_b 0 1k
+rhold_xservo_snk_start_b xservo_snk.start_b 0 1k
+rhold_xservo_snk_loop_off xservo_snk.loop_off 0 1k
+rhold_xservo_snk_connect_b xservo_snk.connect_b 0 1k
+rhold_xservo_snk_handover_b xservo_snk.handover_b 0 1k
+rhold_vcd_snk vcd_snk 0 1k
+rhold_xservo_src_start_b xservo_src.start_b 0 1k
+rhold_xservo_src_release_b xservo_src.release_b 0 1k
+rhold_xservo_src_connect_b xservo_src.connect_b 0 1k
+rhold_xservo_src_handover_b xservo_src.handover_b 0 1k
+rhold_xservo_src_dummy xservo_src.dummy 0 1k
+rhold_vcu_src vcu_src 0 1k
+
+* dynamic gmin stepping folds near 2e-7 S, where the 1 uA pull-ups of the held flags lose to gmin; with
+* a floor of 1e-10 S source stepping converges, and a node would need 10 GOhm for the floor to move
+* the loop gain
 .option gmin=1e-10
-.nodeset v(xservo_snk.settled)={vdd} v(xservo_snk.settled_b)=0 v(xservo_src.settled)={vdd} v(xservo_src.settled_b)=0
-+ v(xservo_snk.start)={vdd} v(xservo_snk.start_b)=0 v(xservo_snk.release)={vdd} v(xservo_snk.loop_off)=0
-+ v(xservo_snk.connect_b)=0 v(xservo_snk.handover)={vdd} v(xservo_snk.handover_b)=0 v(xservo_snk.dummy_b)={vdd}
-+ v(vcu_snk)={vdd} v(vcd_snk)=0
-+ v(xservo_src.start)={vdd} v(xservo_src.start_b)=0 v(xservo_src.release_b)=0 v(xservo_src.loop_on)={vdd}
-+ v(xservo_src.connect)={vdd} v(xservo_src.connect_b)=0 v(xservo_src.handover_b)=0 v(xservo_src.dummy)=0
-+ v(vcu_src)=0 v(vcd_src)={vdd}
+* the electrodes start at their held levels
+.nodeset v(elec_snk)=1.0 v(cap_snk)=1.0 v(elec_src)={vdd - 1.0} v(cap_src)={vdd - 1.0}
 
 .csparam vdd_value = {vdd}
 
 .control
 set units=degrees
+
+* each operating point takes minutes, so the sink and source loops, which share no node but the
+* supplies and the bias block, are measured in one AC run, and the readout with the servos at code 31
 foreach code 31 1
   if $code = 1
     alter vd1 dc = 0
@@ -90,60 +117,57 @@ foreach code 31 1
     alter vd3 dc = 0
     alter vd4 dc = 0
   end
-  foreach loop 1 2 3 4
+  foreach pair 1 2
     alter @vinj_servo_snk[acmag] = 0
     alter @vinj_ref_snk[acmag] = 0
     alter @vinj_servo_src[acmag] = 0
     alter @vinj_ref_src[acmag] = 0
-    if $loop = 1
+    alter @vrdo_elec[acmag] = 0
+    if $pair = 1
       alter @vinj_servo_snk[acmag] = 1
-    end
-    if $loop = 2
-      alter @vinj_ref_snk[acmag] = 1
-    end
-    if $loop = 3
       alter @vinj_servo_src[acmag] = 1
+      set loops = ( 1 3 )
+      if $code = 31
+        alter @vrdo_elec[acmag] = 1
+        set loops = ( 1 3 5 )
+      end
     end
-    if $loop = 4
+    if $pair = 2
+      alter @vinj_ref_snk[acmag] = 1
       alter @vinj_ref_src[acmag] = 1
+      set loops = ( 2 4 )
     end
     ac dec 40 100 1e9
-    if $loop = 1
-      let gain = -v(outd_snk) / v(servo_in_snk)
+
+    * loop 5 is the readout: its loop gain is feedback over error at the amplifier inputs, driven
+    * from the electrode
+    foreach loop $loops
+      set figure = driver_pm_deg
+      if $loop = 1
+        let gain = -v(outd_snk) / v(servo_in_snk)
+      end
+      if $loop = 2
+        let gain = -v(repd_snk) / v(ref_in_snk)
+      end
+      if $loop = 3
+        let gain = -v(outd_src) / v(servo_in_src)
+      end
+      if $loop = 4
+        let gain = -v(repd_src) / v(ref_in_src)
+      end
+      if $loop = 5
+        let gain = v(xreadout.feedback) / (v(xreadout.sense) - v(xreadout.feedback))
+        set figure = readout_pm_deg
+      end
+      let magnitude = db(gain)
+      let phase = cph(gain)
+      meas ac crossover when magnitude = 0 fall = 1
+      meas ac phase_at find phase at = crossover
+      let margin = 180 + phase_at
+      echo "loop $loop code $code crossover $&crossover Hz"
+      echo "$figure = $&margin"
     end
-    if $loop = 2
-      let gain = -v(repd_snk) / v(ref_in_snk)
-    end
-    if $loop = 3
-      let gain = -v(outd_src) / v(servo_in_src)
-    end
-    if $loop = 4
-      let gain = -v(repd_src) / v(ref_in_src)
-    end
-    let magnitude = db(gain)
-    let phase = cph(gain)
-    meas ac crossover when magnitude = 0 fall = 1
-    meas ac phase_at find phase at = crossover
-    let margin = 180 + phase_at
-    echo "loop $loop code $code crossover $&crossover Hz"
-    echo "driver_pm_deg = $&margin"
   end
 end
-
-* readout: loop gain is feedback over error at the amplifier inputs, driven from the electrode
-alter @vinj_servo_snk[acmag] = 0
-alter @vinj_ref_snk[acmag] = 0
-alter @vinj_servo_src[acmag] = 0
-alter @vinj_ref_src[acmag] = 0
-alter @vrdo_elec[acmag] = 1
-ac dec 40 100 1e9
-let gain = v(xreadout.feedback) / (v(xreadout.sense) - v(xreadout.feedback))
-let magnitude = db(gain)
-let phase = cph(gain)
-meas ac crossover when magnitude = 0 fall = 1
-meas ac phase_at find phase at = crossover
-let margin = 180 + phase_at
-echo "loop readout crossover $&crossover Hz"
-echo "readout_pm_deg = $&margin"
 .endc
 .end

@@ -944,9 +944,7 @@ is released, and the enable half a cycle later.
 
 The fullscale, stability, readout, wakeup and pulse benches were also run once
 at eight crossed corners outside the locked three (``make crossed`` on commit
-4ad41e5, figures in ``doc/crossed_corners.csv``). The peak current excess is at
-most 10.9 uA at every crossing, and every row is met everywhere except in two
-cases. The source side wakes in 5.0017 us at sf, 2.5 V and 0 C, where its
-reference loop's gate line overshoots at wake-up, and at ss, 2.5 V and 0 C with
-low resistors and capacitors the readout loop finds no unity-gain crossing from
-the stability bench's operating point. Both are open in ``signoff/pending``.
+b354c4a, figures in ``doc/crossed_corners.csv``). Every row is met at every
+crossing. The peak current excess is at most 10.9 uA, the wake-up at most
+4.51 us (ss, 2.5 V, 0 C with low resistors and capacitors; 4.42 us at sf, 2.5 V,
+0 C), and the driver phase margin at least 56.1 degrees.

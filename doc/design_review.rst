@@ -236,8 +236,12 @@ only partly fixed.
      - A diode on each replica drain holds it within about 1.3 V of its
        rail while its loop is off or slewing; the source then woke in
        4.73 us at that corner. The stability bench then found no operating
-       point at ss, 2.5 V, 0 C with low resistors and capacitors; still open
-       and listed.
+       point at ss, 2.5 V, 0 C with low resistors and capacitors. In the run
+       of ``make crossed`` on commit b354c4a, whose stability deck sets the
+       servos' flags and a gmin floor and whose reference amplifiers have
+       the shorter slew devices, it found one there (driver margins 59.3
+       degrees or more, readout 88.1 degrees); which change mended it was
+       not separated. The source woke in 4.51 us at that corner.
      - ``make crossed`` (``doc/crossed_corners.csv``)
    * - 20
      - The source wakes in 7.31 us at sf, 2.5 V, 0 C and settles at
@@ -249,8 +253,11 @@ only partly fixed.
        loads w = 160 um, l = 6 um, each at its old area, and the second
        stage keeps the loads' density. The pair has 0.17 V of drain-source
        voltage at sf, 2.5 V, 0 C and 0.25 V at ss_2v5_0c, against 0.13 V of
-       saturation voltage.
-     - ``make crossed`` (``doc/crossed_corners.csv``) and the wake-up run
+       saturation voltage, and the source woke in 5.0017 us. The reference
+       amplifiers' slew devices were then shortened, so that their bias
+       lines come up 0.4 us sooner at wake-up, and the source wakes in
+       4.42 us there (``make crossed`` on commit b354c4a).
+     - ``make crossed`` (``doc/crossed_corners.csv``) and the wake-up runs
        with inner nodes in the design failures log
 
 Review of the drawn core and of the pulse start

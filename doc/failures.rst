@@ -283,6 +283,25 @@ Stability operating point with the held flags
    tt_3v3_27c the nine margins with 1e-10 S were within 0.002 degrees of
    those with 1e-11 S (single-bench runs on the extracted core).
 
+   The fix did not hold. In the clean-clone CI run of commit e133b60, whose
+   reference amplifiers had new slew devices, five of the nine operating
+   points at ss_2v5_0c fell back to the transient, and the readout loop,
+   measured after the code-1 loops, found no unity-gain crossing, so the run
+   failed. Three changes were tried with the core extracted at ss_2v5_0c:
+   without gmin stepping (source stepping failed in the first operating
+   point, whose servo loop then found no crossing); a 20 ms transient
+   fallback (one operating point ran past 7 minutes and was stopped);
+   nodesets on the electrodes (the code-31 points still fell back, with no
+   crossing). The deck now holds the servos' flags and cascode gates
+   through 1 kOhm at their pulse levels, since nodesets only guess them.
+   All nine operating points then converged by gmin or source stepping at
+   the three corners, with driver margins of 65.91, 73.84 and 56.48 degrees
+   at tt_3v3_27c, ss_2v5_0c and ff_4v6_70c (65.9, 74.2 and 56.5 before)
+   and readout margins of 88.22, 88.31 and 88.10 degrees. The sink and
+   source loops are also measured in one AC run, and the readout with the
+   code-31 servos, so the deck solves four operating points instead of
+   nine (173 to 331 s a corner against 340 to 892 s).
+
 Source split pulled under the electrode at the gap
    In the channel bench the gap's falling edge removes the sink code, starts
    RET's fall from VDD and presents the anodic code at once. The source's
@@ -539,6 +558,14 @@ Gmin stepping at every DC point
    59 s instead of 460 to 520 s, a compliance_high run 72 s instead of about
    200 s. Linearity, stability and iq still pay for gmin stepping at their
    operating points.
+
+   The linearity deck now steps the code through a staircase of 20 us a
+   code in a transient, with Gear integration, because the trapezoidal rule
+   rang by +-0.26 uA from step to step in the current of the electrode's
+   voltage source. At tt_3v3_27c with the core extracted each code's current
+   was within 1e-5 uA of the DC sweep, DNL and INL agreed to four digits,
+   and the run took 169 s against 315 s; the planted bit-4 fault reruns
+   this deck at three corners after the other benches.
 
 Wake-up at crossed corners
    Runs of each block's shortest bench at crossed corners (``make crossed``)

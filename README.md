@@ -100,7 +100,7 @@ The channel bench runs the whole channel, with the controller in d_cosim and the
 | ff_4v6_70c | 112.27 nC | 72.00 nC | 81.42 mV | 7 | 3.92 to 4.07 nC | -25.45 mV |
 | tt_3v3_27c, codes 18 and 28 | 72.03 nC | 111.93 nC | 79.46 mV | 6 | 3.97 to 4.03 nC | 31.61 mV |
 
-Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout, wakeup and pulse benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted. In its run on commit 4ad41e5 (2026-12-21) the peak current excess is 0.38 to 10.9 uA at every crossing, and every row is met at every crossing except two. The source wakes in 5.0017 us at sf, 2.5 V, 0 C, against 7.31 us before its servo's first stage was given headroom; what is left is the source reference loop's gate-line overshoot at wake-up. At ss, 2.5 V, 0 C with low resistors and capacitors the readout loop finds no unity-gain crossing from the stability bench's operating point there, so signoff takes that run as unmeasured, although its eight driver margins were printed (59.3 to 87.1 degrees). Both are open in `signoff/pending` with their causes, and `doc/crossed_corners.csv` holds the figures of that run.
+Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout, wakeup and pulse benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted. In its run on commit b354c4a (2026-12-21) every row is met at every crossing: the peak current excess is 0.38 to 10.9 uA, the wake-up at most 4.51 us (4.42 us at sf, 2.5 V, 0 C, where it was 5.0017 us before the reference amplifiers' slew devices were shortened), and the driver phase margin at least 56.1 degrees. `doc/crossed_corners.csv` holds the figures of that run.
 
 The pulse bench gives peak excesses of 0.57 to 5.05 uA at tt_3v3_27c, 0.94 to 4.88 uA at ss_2v5_0c and 0.38 to 8.75 uA at ff_4v6_70c (run d18b088), against 52.6 to 754 uA before. In single-bench runs of the pulse bench on commit 411eb0e, whose circuits are those of d18b088, the sink reached 90% of its current within 0.10 to 0.14 us of each enable and the source within 0.16 to 0.30 us at ss_2v5_0c and ff_4v6_70c, and at each pulse end the current fell within about 0.2 us, so the two edges carry about the same charge. At wake-up the electrode connects at the settle detector's first trip, while the reference loops are still settling, and the current still peaks at 643 to 896 uA before it settles (design failures log, Peak at wake-up); no row holds that peak.
 
