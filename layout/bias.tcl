@@ -103,7 +103,7 @@ set first_track [expr {$lower_edge + 1.1}]
 set upper_edge [expr {$first_track + ([llength $bias_tracks] - 1) * $track_pitch + 1.1}]
 track_heights bias $bias_tracks $first_track $track_pitch {}
 
-# pmos row: pin switch, power-down switches, the sinking reference mirror, cascodes on their
+# pmos row: pin switch, power-down switches, the sinking reference mirror A D B, cascodes on their
 # own wells 3 um clear of the VDD wells, then every other output of pgate
 set x 0
 foreach {name w l strips gates} {
@@ -113,8 +113,18 @@ foreach {name w l strips gates} {
 } {
     set x [expr {[device_group bias $name pfet $w $l $strips $gates $x $upper_edge -1] + 0.8}]
 }
-set x [centroid bias {p_snk_a p_diode p_snk_b} {{p_snk VDD} {VDD p_ref} {VDD p_snk}} pgate \
-    pfet 60 10 VDD $x $upper_edge -1]
+# the pmos mirror gets a ring for each device, since one ring round all three would leave the
+# centre diffusion beyond the 15 um latch-up reach of its tap
+foreach name {p_snk_a p_diode p_snk_b} pair {{p_snk VDD} {VDD p_ref} {VDD p_snk}} {
+    set ringx [expr {10.58 / 2 + 0.6 + 10.58 + 0.525}]
+    set y [expr {$upper_edge + 31.01}]
+    matched $name pfet [expr {$x + $ringx}] $y 60 10 1
+    terminal bias [lindex $pair 0] [sx $name 0] $y
+    terminal bias [lindex $pair 1] [sx $name 1] $y
+    terminal bias pgate [fx $name 1] [py $name -1]
+    terminal bias VDD $x $y
+    set x [expr {$x + 2 * $ringx + 0.8}]
+}
 set x [expr {[place bias p_diode_cas pfet 60 2 {pgate p_ref} {pcas} p_ref [expr {$x + 3}] $upper_edge -1] + 3}]
 set x [expr {[place bias p_snk_cas pfet 120 2 {IREF_SNK p_snk} {pcas} p_snk $x $upper_edge -1] + 3}]
 foreach {name w net} {
@@ -134,7 +144,7 @@ foreach {name w net} {
 set right_x $x
 
 # nmos row: pin switch, power-down switches, the sourcing reference mirror and the cascodes
-set x 4.0
+set x 4.6
 foreach {name w l strips gates} {
     pin_n    20 0.5 {IBIAS ncas} {PDB}
     pd_ngate 1  0.5 {ngate GND}  {PD}
