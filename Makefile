@@ -65,7 +65,7 @@ flow:
 
 # drawn leaves of the core, one Magic script each
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := ref_amp_source return_switch servo_amp_sink servo_amp_source sink_array source_array
+LAYOUT_CELLS := ref_amp_sink ref_amp_source return_switch servo_amp_sink servo_amp_source sink_array source_array
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
