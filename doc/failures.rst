@@ -352,7 +352,9 @@ Guard-ring vias at the corners
 
 Latch-up reach
    Magic's LU.3 rule wants p diffusion within 15 um of an n tap. The input
-   pairs are drawn in rows of 25 um fingers, each with its own ring.
+   pairs are drawn in rows of 25 um fingers, each with its own ring. The
+   source reference amplifier's loads, first drawn as four fingers of 30 um,
+   broke the rule at their centre and are now eight fingers of 15 um.
 
 Wells of different nets
    Two pfet rings side by side broke the well spacing rules. Wells of the
