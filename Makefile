@@ -65,7 +65,7 @@ flow:
 
 # drawn leaves of the core, one Magic script each
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := servo_amp_sink servo_amp_source sink_array source_array
+LAYOUT_CELLS := servo_amp_sink servo_amp_source sink_array source_array latch_comp
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -78,6 +78,8 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 		test -s $@ || { cat $(BUILD)/layout/$*.log; exit 1; }
 	@! grep -n "must be at least" $(BUILD)/layout/$*.log || { rm -f $@; echo "$*: the kit skipped an undersized via"; exit 1; }
 	@grep area $(BUILD)/layout/$*.log
+
+$(BUILD)/layout/latch_comp.gds $(BUILD)/layout/rdo_ota.gds $(BUILD)/layout/readout.gds: layout/rows.tcl
 
 # the picture of the drawn core in the README
 core-plot: layout
