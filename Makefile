@@ -65,7 +65,7 @@ flow:
 
 # drawn leaves of the core, one Magic script each
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := servo_amp_sink servo_amp_source sink_array source_array latch_comp
+LAYOUT_CELLS := servo_amp_sink servo_amp_source sink_array source_array latch_comp rdo_ota
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
