@@ -65,7 +65,7 @@ flow:
 
 # drawn leaves of the core, one Magic script each
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := servo_amp_sink servo_amp_source sink_array source_array latch_comp rdo_ota
+LAYOUT_CELLS := servo_amp_sink servo_amp_source sink_array source_array latch_comp rdo_ota readout
 
 .PHONY: layout
 layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
@@ -80,6 +80,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@grep area $(BUILD)/layout/$*.log
 
 $(BUILD)/layout/latch_comp.gds $(BUILD)/layout/rdo_ota.gds $(BUILD)/layout/readout.gds: layout/rows.tcl
+
+# readout places the amplifier's own cell from its GDS
+$(BUILD)/layout/readout.gds: $(BUILD)/layout/rdo_ota.gds
 
 # the picture of the drawn core in the README
 core-plot: layout
