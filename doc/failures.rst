@@ -364,6 +364,17 @@ MIM capacitor spacing
    spacing, and separate capacitors placed 1 um apart broke capm.11. Straps
    land on the plate spine's end, and capacitors sit 1.5 um apart.
 
+Third metal beside a MIM bottom plate
+   The readout's first array put the metal2 tracks of each row 0.8 um under
+   the plates above, and the via pads of the top-plate stubs broke capm.11
+   (1.34 um in Magic) and capm.2b_a (1.2 um in KLayout). The tracks now start
+   1.65 um under the plates, and the row pitch grew from 21 to 22.5 um.
+
+Amplifier subcell in the readout's LVS
+   With rdo_ota placed as a subcell, signoff stopped because the schematic of
+   readout has no subcircuit rdo_ota. The readout's own configuration lists
+   both schematic files for the one cell.
+
 Stubs of one net too close
    In the redrawn sink servo two stubs of the same net stood 0.395 um apart,
    and their second-metal vias came 0.195 um apart (via2.2 and m2.2). The

@@ -81,7 +81,7 @@ foreach kind $units {
     lassign [dict get $plates $kind] top bottom
 
     # both plates drop to the metal2 tracks under their row, the top plate on fourth metal. The
-    # tracks keep 1.5 um from the plates, since third metal near a bottom plate needs 1.34 um.
+    # tracks start 1.65 um under the plates, since third metal near a bottom plate needs 1.34 um.
     set ty [expr {$y - 9.7 - [lsearch $order $top] * $track_pitch}]
     set by [expr {$y - 9.7 - [lsearch $order $bottom] * $track_pitch}]
     rect metal4 [expr {$x - 1.03}] [expr {$y - 7}] [expr {$x - 0.43}] $ty
