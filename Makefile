@@ -3,10 +3,12 @@ COSIM := $(BUILD)/cosim
 RTL := rtl/minstim_ctrl.sv
 COSIM_RTL := rtl/minstim_ctrl_cosim.sv $(RTL)
 
-.PHONY: all channel test measure-test logic cosim model synth flow core-plot crossed sweeps datasheet clean
+.PHONY: all channel test measure-test logic cosim model synth flow leaves-plot crossed sweeps datasheet clean
 
 CONFIG := signoff/minstim.toml
-CONFIGS := signoff/core.toml signoff/minstim.toml
+# one configuration a drawn leaf outside the core, each signed off on its own
+LEAF_CONFIGS := $(patsubst %,signoff/%.toml,bias ref_amp_sink ref_amp_source return_switch readout rdo_ota latch_comp ls_up ls_down)
+CONFIGS := signoff/core.toml signoff/minstim.toml $(LEAF_CONFIGS)
 
 all: channel
 
@@ -63,7 +65,7 @@ synth:
 flow:
 	tclsh flow/run.tcl
 
-# drawn leaves of the core, one Magic script each
+# drawn leaves, one Magic script each
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := servo_amp_sink servo_amp_source sink_array source_array ls_up ls_down bias ref_amp_sink ref_amp_source return_switch latch_comp rdo_ota readout
 
@@ -84,9 +86,9 @@ $(BUILD)/layout/latch_comp.gds $(BUILD)/layout/rdo_ota.gds $(BUILD)/layout/reado
 # readout places the amplifier's own cell from its GDS
 $(BUILD)/layout/readout.gds: $(BUILD)/layout/rdo_ota.gds
 
-# the picture of the drawn core in the README
-core-plot: layout
-	$(PYTHON_EXE) layout/plot_core.py
+# the picture of every drawn leaf in the README and the datasheet
+leaves-plot: layout
+	$(PYTHON_EXE) layout/plot_leaves.py
 
 # each block's shortest bench once at the crossed corners, outside CI; the figures go to
 # doc/crossed_corners.csv, which this target generates, missed rows included, and the full

@@ -59,16 +59,20 @@ Every 1.8 V control line enters the macro through a kit standard cell at VDIG
 and then a level shifter to VDD. The comparator outputs return through a
 VDD-to-VDIG shifter and a kit inverter.
 
-The drawn core contains the two arrays, each with its lower, ELEC and dummy
-cascodes, and the two servo amplifiers with their settle detectors and gate
-drivers. It passes
-DRC in KLayout and Magic and LVS in netgen, and is simulated from its Magic
-extraction (capacitance only).
+Every analog leaf is drawn. The core contains the two arrays, each with its
+lower, ELEC and dummy cascodes, and the two servo amplifiers with their settle
+detectors and gate drivers. The other nine leaves (bias, both reference
+amplifiers, the return switch, the readout with its amplifier, the window
+comparator and both level shifters) are signed off one by one, each against a
+row of its own. Every leaf passes DRC in KLayout and Magic and LVS in netgen.
+Every channel row is simulated with all thirteen leaves from their Magic
+extraction (capacitance only); the wiring between the leaves is estimated until
+the channel's top cell is drawn.
 
-.. image:: core_layout.png
-   :alt: layout of the four drawn core leaves
+.. image:: leaves_layout.png
+   :alt: layout of the thirteen drawn leaves
 
-.. list-table:: Drawn core leaves
+.. list-table:: Drawn leaves
    :header-rows: 1
 
    * - Leaf
@@ -81,6 +85,24 @@ extraction (capacitance only).
      - 39,210 um2
    * - servo_amp_source
      - 32,952 um2
+   * - bias
+     - 48,505 um2
+   * - ref_amp_sink
+     - 9,005 um2
+   * - ref_amp_source
+     - 9,580 um2
+   * - return_switch
+     - 5,325 um2
+   * - readout (rdo_ota included)
+     - 28,289 um2
+   * - rdo_ota
+     - 4,944 um2
+   * - latch_comp
+     - 10,685 um2
+   * - ls_up
+     - 815 um2
+   * - ls_down
+     - 54 um2
 
 Pins
 ----

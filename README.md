@@ -82,14 +82,27 @@ The mismatch figure rose from -2.15% to 2.88% between the two runs, in which the
 
 The drawn core passes DRC in KLayout and Magic and LVS in netgen, and its planted layout fault (a unit of bit 3 drawn on the gate line of bit 4) is caught by LVS. The planted faults of the channel are a missing unit in the sink's bit 4 (caught by the DNL row), the controller leaving RET grounded in sink pulses (caught by its Icarus bench) and, in `signoff/core.toml` because its fullscale bench includes the bias block, a sink reference mirror device drawn at l = 8 um instead of 10 um (caught by the fullscale row; the sink current is 698 to 700 uA, and the model bench's fitted `lsb_ua` moves from 20.017 to 22.545 uA at tt_3v3_27c in a single run on a patched copy):
 
-| Leaf | Area |
-|---|---|
-| sink_array | 28,428 um2 |
-| source_array | 32,589 um2 |
-| servo_amp_sink | 39,210 um2 |
-| servo_amp_source | 32,952 um2 |
+Every analog leaf is drawn by its own Magic script in `layout/` and signed off on its own by its configuration in `signoff/` (DRC in KLayout and Magic, LVS, pex and one row of its own at the three corners). Areas as signoff measures them:
 
-![drawn core](doc/core_layout.png)
+| Leaf | Area | Own row | Worst figure |
+|---|---|---|---|
+| sink_array | 28,428 um2 | (core: fullscale) | |
+| source_array | 32,589 um2 | (core: fullscale) | |
+| servo_amp_sink | 39,210 um2 | (core: fullscale) | |
+| servo_amp_source | 32,952 um2 | (core: fullscale) | |
+| bias | 48,505 um2 | both reference currents within 1% | +0.25% (ff) |
+| ref_amp_sink | 9,005 um2 | reference loop phase margin, at least 45 deg | 86.8 deg (ff) |
+| ref_amp_source | 9,580 um2 | reference loop phase margin, at least 45 deg | 80.9 deg (tt) |
+| return_switch | 5,325 um2 | on-resistance at 620 uA, at most 150 Ohm | 59.4 Ohm (ss) |
+| readout | 28,289 um2 | readout gain, 1.9 to 2.1 | 1.953 (ff) |
+| rdo_ota | 4,944 um2 | phase margin in the connect phase, at least 60 deg | 88.1 deg (ff) |
+| latch_comp | 10,685 um2 | correct decisions 3 mV either side of both thresholds, 4 of 4 | 4 (every corner) |
+| ls_up | 815 um2 | slower edge at VDIG 1.62 V, at most 100 ns | 28.2 ns (ss) |
+| ls_down | 54 um2 | slower edge, at most 100 ns | 3.1 ns (ss) |
+
+![drawn leaves](doc/leaves_layout.png)
+
+The picture shows, from the top, the sink driver's array, servo and reference amplifiers, the source driver's, then the bias block, the readout (its amplifier under the capacitor array) and a window comparator, and last the return switch, the readout amplifier alone and the two level shifters.
 
 The channel bench runs the whole channel, with the controller in d_cosim and the core extracted, through one biphasic pulse and its balancing (run d18b088). The charges are those delivered at ELEC while each enable is high, each balance pulse with its tail:
 
@@ -121,7 +134,7 @@ On a fresh machine with the tools above:
 | `make test` | builds everything, runs the Tcl measurement tests, the controller's Icarus benches and its synthesis with a latch check, then `signoff run` whole on `signoff/core.toml` and `signoff/minstim.toml`, and prints `signoff/pending` |
 | `make model` | compiles the output stage's Verilog-A model (`model/`) with OpenVAF into `build/model/` |
 | `make flow` | takes the controller through the stock OpenROAD flow on sky130hd (`flow/`) into `build/flow/` and prints its routing violations, worst setup and hold slack over the slow and fast corners, cell count and core area, as its sign-off bench does |
-| `make core-plot` | redraws `doc/core_layout.png` from the built layout with KLayout in batch (`$PYTHON_EXE`) |
+| `make leaves-plot` | redraws `doc/leaves_layout.png` from the built layouts with KLayout in batch (`$PYTHON_EXE`) |
 | `make sweeps` | outside CI: runs the model bench at the three corners and writes its full-scale curves and efficiency table to `doc/model_sweeps.csv` |
 | `make datasheet` | redraws the datasheet's curves (`doc/*.png`, gnuplot) from the last sign-off run in `build/signoff/minstim` and `doc/model_sweeps.csv` |
 | `make crossed` | outside CI: runs the fullscale, stability, readout, wakeup and pulse benches once at eight crossed corners (`crossed/crossed.toml`) and writes `doc/crossed_corners.csv` |
