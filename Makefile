@@ -18,7 +18,9 @@ channel: cosim model layout
 
 # every test, then sign-off of every configuration; the pending list is printed either way
 # the configurations run side by side, each into its own log, which is printed once it ends
-test: cosim model layout measure-test logic synth
+# the builds and short tests before sign-off are independent, so they run eight at a time
+test:
+	$(MAKE) -j8 cosim model layout measure-test logic synth
 	mkdir -p $(BUILD)/logs
 	status=0; pids=""; for config in $(CONFIGS); do \
 		signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \

@@ -65,9 +65,10 @@ detectors and gate drivers. The other nine leaves (bias, both reference
 amplifiers, the return switch, the readout with its amplifier, the window
 comparator and both level shifters) are signed off one by one, each against a
 row of its own. Every leaf passes DRC in KLayout and Magic and LVS in netgen.
-Every channel row is simulated with all thirteen leaves from their Magic
-extraction (capacitance only); the wiring between the leaves is estimated until
-the channel's top cell is drawn.
+The channel's rows are simulated with the core from its Magic extraction
+(capacitance only) and the other leaves from their schematics. With every leaf
+extracted, the mismatch and readout settling rows failed (design failures log,
+Channel with every leaf extracted), an open item in ``signoff/pending``.
 
 .. image:: leaves_layout.png
    :alt: layout of the thirteen drawn leaves
@@ -965,8 +966,9 @@ In the pulse sequence the cathodic code arrives half a cycle after power-down
 is released, and the enable half a cycle later.
 
 The fullscale, stability, readout, wakeup and pulse benches were also run once
-at eight crossed corners outside the locked three (``make crossed`` on commit
-b354c4a, figures in ``doc/crossed_corners.csv``). Every row is met at every
-crossing. The peak current excess is at most 10.9 uA, the wake-up at most
-4.51 us (ss, 2.5 V, 0 C with low resistors and capacitors; 4.42 us at sf, 2.5 V,
+at eight crossed corners outside the locked three (``make crossed`` on the
+circuits of commit d175f2e, with the core extracted and the other leaves from
+their schematics, figures in ``doc/crossed_corners.csv``). Every row is met at
+every crossing. The peak current excess is at most 11.9 uA, the wake-up at most
+4.64 us (ss, 2.5 V, 0 C with low resistors and capacitors; 4.53 us at sf, 2.5 V,
 0 C), and the driver phase margin at least 56.1 degrees.

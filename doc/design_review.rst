@@ -241,7 +241,10 @@ only partly fixed.
        servos' flags and a gmin floor and whose reference amplifiers have
        the shorter slew devices, it found one there (driver margins 59.3
        degrees or more, readout 88.1 degrees); which change mended it was
-       not separated. The source woke in 4.51 us at that corner.
+       not separated. The deck now holds the flags through 1 kOhm (design
+       failures log, Stability operating point with the held flags). The
+       source woke in 4.64 us at that corner in the run on the circuits of
+       commit d175f2e.
      - ``make crossed`` (``doc/crossed_corners.csv``)
    * - 20
      - The source wakes in 7.31 us at sf, 2.5 V, 0 C and settles at
@@ -256,7 +259,7 @@ only partly fixed.
        saturation voltage, and the source woke in 5.0017 us. The reference
        amplifiers' slew devices were then shortened, so that their bias
        lines come up 0.4 us sooner at wake-up, and the source wakes in
-       4.42 us there (``make crossed`` on commit b354c4a).
+       4.53 us there (``make crossed`` on the circuits of commit d175f2e).
      - ``make crossed`` (``doc/crossed_corners.csv``) and the wake-up runs
        with inner nodes in the design failures log
 

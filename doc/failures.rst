@@ -259,11 +259,12 @@ Reference bias lines at wake-up
    active current from 243.0 to 246.5 uA in the clean-clone CI run of
    commit e133b60; the widths were trimmed back to 30 uA by an operating
    point of the two mirrors. Their current only slews the gate line, so its
-   accuracy is not needed. Schematic at sf, 2.5 V, 0 C: 4.71 to 4.16 us;
-   ss_2v5_0c: sink 4.02 to 3.21 us with its peak from 661 to 620 uA, source
-   4.46 to 4.01 us. Extracted core (signoff sim, one corner each): 4.424 us
-   at the sf crossing and 4.255 us at ss_2v5_0c, against 5.0017 and
-   4.70 us. The driver margins are 74.8 degrees or more at ss_2v5_0c
+   accuracy is not needed. With the first cut, schematic at sf, 2.5 V, 0 C:
+   4.71 to 4.16 us; ss_2v5_0c: sink 4.02 to 3.21 us with its peak from 661
+   to 620 uA, source 4.46 to 4.01 us; extracted core (signoff sim, one
+   corner each): 4.424 us at the sf crossing and 4.255 us at ss_2v5_0c,
+   against 5.0017 and 4.70 us. With the trimmed widths ``make crossed``
+   gave 4.53 us at the sf crossing (circuits of commit d175f2e). The driver margins are 74.8 degrees or more at ss_2v5_0c
    (schematic) and 56.5 degrees at ff_4v6_70c (extracted core), as before. This was the third attempt on
    the crossing after the replica drain clamps and the servo's headroom.
 
@@ -301,6 +302,18 @@ Stability operating point with the held flags
    source loops are also measured in one AC run, and the readout with the
    code-31 servos, so the deck solves four operating points instead of
    nine (173 to 331 s a corner against 340 to 892 s).
+
+Channel with every leaf extracted
+   With all thirteen leaves simulated from their Magic extraction in the
+   channel's configuration, the clean-clone CI run of commit 0a2b6bb failed
+   two rows. The source/sink mismatch, mean and 3 sigma of 30 samples, rose
+   to 3.25% at tt_3v3_27c (limit 3%; 2.88% with the core alone extracted),
+   with four of the six bounds over the three corners outside the limit, and
+   the readout settled in 5.078 us at ff_4v6_70c (limit 5 us; 3.78 us before).
+   Every other row was met, among them a readout gain of 1.964 to 2.0 and
+   a wake-up of 4.45 us at ss_2v5_0c. Neither cause is traced. The channel's
+   configuration went back to the extracted core, and the nine leaves keep
+   their own configurations.
 
 Source split pulled under the electrode at the gap
    In the channel bench the gap's falling edge removes the sink code, starts

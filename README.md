@@ -4,7 +4,7 @@ Minstim is one bipolar current-stimulator channel for a head-mounted, inductivel
 
 The output stage is a triode servo. A 5-bit binary-weighted array of g5v0d10v5 devices sits at the electrode on each side, every unit in triode at 100 mV drain-source voltage, with no mirror after a DAC. A reference amplifier holds a replica unit at 100 mV while it carries the 20 uA reference, and a servo amplifier drives a regulating cascode so that the array's common drain follows the replica's drain. The headroom is therefore 100 mV plus one cascode.
 
-Each pulse starts from a settled loop. The controller presents a driver's code and RET half a clock cycle (5 us) before that driver's ELEC enable and removes them half a cycle after it. While the code is present and ELEC is not enabled, the code's full current flows through the lower cascode and a dummy upper cascode to the opposite rail (VDD for the sink, GND for the source) with the servo loop closed. A settle detector sets a held flag once the common drain is within about 15 mV of the replica drain (a design figure from the pair's 1:1.5 ratio in weak inversion, not measured), and ELEC connects at the later of the enable and that flag. Two gate drivers, each turning on at 30 uA and off at 2.5 uA, then steer the current from the dummy cascode to the ELEC cascode, and the dummy lets go only once the ELEC cascode's gate is near its rail, so the split node between the cascodes stays at its level. At the pulse end the current returns to the dummy path the same way, before the code is removed. Every bit gate rests on the gate line while its array is idle, and break-before-make switches ground only the deselected gates when a code arrives. On the sink side the upper cascodes also split the drain voltage, so that neither nfet reaches the 3 V where impact ionisation current would reach the electrode.
+Each pulse starts from a settled loop. The controller presents a driver's code and RET half a clock cycle (5 us) before that driver's ELEC enable and removes them half a cycle after it. While the code is present and ELEC is not enabled, the code's full current flows through the lower cascode and a dummy upper cascode to the opposite rail (VDD for the sink, GND for the source) with the servo loop closed. A settle detector sets a held flag once the common drain is within about 15 mV of the replica drain (a design figure from the pair's 1:1.5 ratio in weak inversion, not measured), and ELEC connects at the later of the enable and that flag. Two gate drivers, each turning on at 30 uA and off at 2.5 uA, then steer the current from the dummy cascode to the ELEC cascode, and the dummy lets go only once the ELEC cascode's gate is near its rail, so the split node between the cascodes stays at its level. At the pulse end the current returns to the dummy path the same way, before the code is removed. The gap between the phases is two cycles: RET falls at the falling edge of the first, once the sink has let go of ELEC, and the anodic code arrives at the falling edge of the second, once RET is down. Every bit gate rests on the gate line while its array is idle, and break-before-make switches ground only the deselected gates when a code arrives. On the sink side the upper cascodes also split the drain voltage, so that neither nfet reaches the 3 V where impact ionisation current would reach the electrode.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electrical characteristics with their runs, the output-stage model, the pulse sequence and the main curves.
 
@@ -23,7 +23,7 @@ The datasheet, `doc/datasheet.rst`, gives the pins, operating conditions, electr
        │      ├─ cmp_strobe ─────── ls_up ─> window comparator      │
        │      <─ cmp_hi, cmp_lo ── ls_down <─ 2 x latch_comp <──────┘
        └──────┘
- core (drawn) = source_driver + sink_driver, without the reference amplifiers
+ core = source_driver + sink_driver, without the reference amplifiers; every block is drawn
  driver = triode array with replica and two cascodes + servo amplifier + reference amplifier
 ```
 
@@ -113,7 +113,7 @@ The channel bench runs the whole channel, with the controller in d_cosim and the
 | ff_4v6_70c | 112.27 nC | 72.00 nC | 81.42 mV | 7 | 3.92 to 4.07 nC | -25.45 mV |
 | tt_3v3_27c, codes 18 and 28 | 72.03 nC | 111.93 nC | 79.46 mV | 6 | 3.97 to 4.03 nC | 31.61 mV |
 
-Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout, wakeup and pulse benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted. In its run on commit b354c4a (2026-12-21) every row is met at every crossing: the peak current excess is 0.38 to 10.9 uA, the wake-up at most 4.51 us (4.42 us at sf, 2.5 V, 0 C, where it was 5.0017 us before the reference amplifiers' slew devices were shortened), and the driver phase margin at least 56.1 degrees. `doc/crossed_corners.csv` holds the figures of that run.
+Crossed corners, outside CI: `make crossed` runs the fullscale, stability, readout, wakeup and pulse benches once at eight crossings of the specification's ranges (slow and cold at 4.6 V, slow and hot at 2.5 V, fast and hot and fast and cold at 2.5 V, slow transistors with low resistors and capacitors, fast transistors with high ones, and sf and fs at 2.5 V), with the core extracted and the other leaves from their schematics (`crossed/crossed.toml`). In its run on the circuits of commit d175f2e (2026-12-21; the table names 419921b, which only added the new leaves' files while it ran) every row is met at every crossing: the peak current excess is 0.38 to 11.9 uA, the wake-up at most 4.64 us (ss, 2.5 V, 0 C, low resistors and capacitors; 4.53 us at sf, 2.5 V, 0 C, where it was 5.0017 us before the reference amplifiers' slew devices were shortened), and the driver phase margin at least 56.1 degrees. `doc/crossed_corners.csv` holds the figures of that run.
 
 The pulse bench gives peak excesses of 0.57 to 5.05 uA at tt_3v3_27c, 0.94 to 4.88 uA at ss_2v5_0c and 0.38 to 8.75 uA at ff_4v6_70c (run d18b088), against 52.6 to 754 uA before. In single-bench runs of the pulse bench on commit 411eb0e, whose circuits are those of d18b088, the sink reached 90% of its current within 0.10 to 0.14 us of each enable and the source within 0.16 to 0.30 us at ss_2v5_0c and ff_4v6_70c, and at each pulse end the current fell within about 0.2 us, so the two edges carry about the same charge. At wake-up the electrode connects at the settle detector's first trip, while the reference loops are still settling, and the current still peaks at 643 to 896 uA before it settles (design failures log, Peak at wake-up); no row holds that peak.
 
@@ -121,7 +121,7 @@ Open, and listed in `signoff/pending` with its reason: the efficiency stretch ro
 
 ## Tools
 
-The project needs ngspice with d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys, the stock OpenROAD flow (OpenROAD-flow-scripts, found through `FLOW_HOME` or in `/opt/orfs/flow`), Magic with the kit's rc file, netgen, KLayout, tclsh with tcltest, and `signoff`, the project's tested sign-off command. `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its full-scale row), and `signoff run signoff/minstim.toml` judges every row of the specification at its corners, with the core simulated from its extracted layout. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, each with its reason.
+The project needs ngspice with d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys, the stock OpenROAD flow (OpenROAD-flow-scripts, found through `FLOW_HOME` or in `/opt/orfs/flow`), Magic with the kit's rc file, netgen, KLayout, tclsh with tcltest, and `signoff`, the project's tested sign-off command. `signoff run signoff/core.toml` checks the drawn core (DRC, LVS, extraction and its full-scale row), each other leaf has a configuration of its own (`signoff/LEAF.toml`, with the corners of `signoff/leaf_corners.toml`), and `signoff run signoff/minstim.toml` judges every row of the specification at its corners, with the core simulated from its extracted layout and the other leaves from their schematics. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every item that failed is listed in `signoff/pending`, each with its reason.
 
 ## Use
 
@@ -130,8 +130,8 @@ On a fresh machine with the tools above:
 | Command | What it does |
 |---|---|
 | `make` | builds the controller library for d_cosim and runs the whole channel at tt_3v3_27c, printing its imbalance, residual, delivered charges and balance pulses |
-| `make layout` | draws the four core leaves with Magic into `build/layout/` and prints their areas |
-| `make test` | builds everything, runs the Tcl measurement tests, the controller's Icarus benches and its synthesis with a latch check, then `signoff run` whole on `signoff/core.toml` and `signoff/minstim.toml`, and prints `signoff/pending` |
+| `make layout` | draws the thirteen leaves with Magic into `build/layout/` and prints their areas |
+| `make test` | builds everything, runs the Tcl measurement tests, the controller's Icarus benches and its synthesis with a latch check, then `signoff run` whole on every configuration in `signoff/`, side by side, and prints `signoff/pending` |
 | `make model` | compiles the output stage's Verilog-A model (`model/`) with OpenVAF into `build/model/` |
 | `make flow` | takes the controller through the stock OpenROAD flow on sky130hd (`flow/`) into `build/flow/` and prints its routing violations, worst setup and hold slack over the slow and fast corners, cell count and core area, as its sign-off bench does |
 | `make leaves-plot` | redraws `doc/leaves_layout.png` from the built layouts with KLayout in batch (`$PYTHON_EXE`) |
