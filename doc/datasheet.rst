@@ -291,14 +291,14 @@ limit.
 A figure marked *extracted core* comes from a simulation in which the four
 drawn core leaves are simulated from their Magic extraction and every other
 block from its schematic, with junction areas and wire-load estimates. The
-sign-off table of run d18b088 lists these rows as met on the schematic and
+sign-off table of run 2565a91 lists these rows as met on the schematic and
 notes that the blocks outside the core are simulated from their SPICE
 netlists. The rows marked *model* come from the model bench, which fits the
 Verilog-A model of the output stage to transistor simulations of both drivers
 at each corner (see `Output stage model`_).
 
-Run d18b088 is ``make test`` in the clean-clone CI run of commit d18b088
-(2026-12-21), in which both configurations gave SIGNOFF PASS. The model and
+Run 2565a91 is ``make test`` in the clean-clone CI run of commit 2565a91
+(2026-12-21), in which every configuration gave SIGNOFF PASS. The model and
 flow rows come from the model and flow benches of the same run.
 
 .. list-table:: Rows of the specification
@@ -316,132 +316,132 @@ flow rows come from the model and flow benches of the same run.
      - 589 to 651 uA
      - 619.85 to 621.64 uA
      - ss, ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - fullscale (core)
      - the same row in ``signoff/core.toml``, on the drawn core alone
      - 589 to 651 uA
      - 619.85 to 621.64 uA
      - ss, ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - compliance
      - full-scale current change as the driver drop falls from 1 V to 0.4 V
      - at most 2%
      - 0.00074%
      - ss
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - mismatch
      - source minus sink full-scale current over their mean, mean and 3 sigma
        of 30 mismatch samples
      - -3 to 3%
      - 2.88%
      - ss
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - dnl
      - largest DNL of each polarity, LSB = I(31)/31
      - at most 0.5 LSB
      - 0.0001 LSB
      - ss
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - inl
      - largest INL of each polarity, against the line through zero and I(31)
      - at most 1 LSB
      - 0.0005 LSB
      - ss
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - imbalance_tt
      - electrode capacitor voltage at the end of the anodic phase, cathodic
        code 28, anodic code 18
      - 70 to 90 mV
-     - 80.54 mV
+     - 80.29 mV
      - tt only
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - residual_tt
      - electrode capacitor voltage 1 ms after the anodic phase, codes 28 and
        18, typical corner
      - -60 to 60 mV
-     - -32.54 mV
+     - -32.28 mV
      - tt only
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - residual
      - the same at every corner
      - -60 to 60 mV
-     - -40.21 mV
+     - -40.19 mV
      - ss
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - wakeup
      - power-down release to full-scale current within 2% of its final value
      - at most 5 us
-     - 4.70 us
+     - 4.37 us
      - ss
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - iq_active
      - quiescent current, active and idle, from VDD, VDIG and the IBIAS pin
      - at most 250 uA
      - 243.0 uA
      - tt only
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - iq_powerdown
      - supply current in power-down, IBIAS pin included
      - at most 1 uA
      - 0.030 uA
      - ff only
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - driver_stability
      - phase margin of every driver loop at codes 1 and 31
      - at least 45 deg
      - 56.5 deg
      - ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - readout_stability
      - phase margin of the readout amplifier in its feedback configuration
      - at least 45 deg
-     - 88.09 deg
+     - 88.10 deg
      - ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - model_agreement
      - full-scale current of the model against the transistors, driver drops
        of 0.3 to 1.2 V, on the code-31 ramp that the fit never saw
      - at most 2%
      - 0.0068% (source)
      - ss
-     - model, d18b088
+     - model, 2565a91
    * - efficiency
      - stimulation efficiency at full scale and 2.5 V, settling included
        (stretch row)
      - at least 40%
-     - 37.52%, not met
+     - 37.55%, not met
      - ss
-     - model, d18b088
+     - model, 2565a91
    * - logic_bench
      - failed checks of the controller's self-checking bench
      - 0
      - 0
      - no corner
-     - Icarus, d18b088
+     - Icarus, 2565a91
    * - logic_reset
      - controller outputs unknown after reset
      - 0
      - 0
      - no corner
-     - Icarus, d18b088
+     - Icarus, 2565a91
    * - flow_route
      - violations after detailed routing of the controller
      - 0
      - 0
      - no corner
-     - OpenROAD flow, d18b088
+     - OpenROAD flow, 2565a91
    * - flow_setup
      - worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 2496.3 ns
+     - 2496.5 ns
      - no corner
-     - OpenROAD flow, d18b088
+     - OpenROAD flow, 2565a91
    * - flow_hold
      - worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
-     - 0.209 ns
+     - 0.205 ns
      - no corner
-     - OpenROAD flow, d18b088
+     - OpenROAD flow, 2565a91
 
 .. list-table:: Rows of the project
    :header-rows: 1
@@ -458,20 +458,20 @@ flow rows come from the model and flow benches of the same run.
      - at most 2%
      - 0.099%
      - ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - channel_reversed
      - electrode capacitor voltage 1 ms after the anodic phase, cathodic code
        18, anodic code 28
      - -60 to 60 mV
-     - 31.61 mV
+     - 31.89 mV
      - tt only
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - balance_charge
      - charge of each balance pulse, tail included
      - 3.8 to 4.2 nC
      - 3.92 to 4.07 nC
      - ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - peak_excess
      - peak electrode current less the settled current, from the code edge
        5 us before a 20 us pulse to 2 us after its end, codes 1, 18 and 31 of
@@ -479,30 +479,30 @@ flow rows come from the model and flow benches of the same run.
      - at most 60 uA
      - 8.75 uA
      - ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - readout_gain
      - VRO minus VCM over the electrode voltage
      - 1.9 to 2.1
      - 1.975 to 2.021
      - ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - readout_settling
      - connect edge to VRO within 1% of its step
      - at most 5 us
      - 3.78 us
      - ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
    * - readout_pm
      - phase margin of rdo_ota in the connect phase
      - at least 60 deg
      - 88.40 deg
      - ff
-     - extracted core, d18b088
+     - extracted core, 2565a91
 
 The channel bench runs the whole channel with the controller in d_cosim
 through one biphasic pulse and its balancing.
 
-.. list-table:: Pulse and balancing, run d18b088
+.. list-table:: Pulse and balancing, run 2565a91
    :header-rows: 1
 
    * - Corner
@@ -515,31 +515,31 @@ through one biphasic pulse and its balancing.
    * - tt_3v3_27c
      - 112.05 nC
      - 71.96 nC
-     - 80.54 mV
+     - 80.29 mV
      - 6
      - 3.93 to 4.06 nC
-     - -32.54 mV
+     - -32.28 mV
    * - ss_2v5_0c
      - 111.97 nC
      - 71.93 nC
-     - 80.22 mV
+     - 80.20 mV
      - 5
      - 3.94 to 4.05 nC
-     - -40.21 mV
+     - -40.19 mV
    * - ff_4v6_70c
      - 112.27 nC
      - 72.00 nC
-     - 81.42 mV
+     - 80.63 mV
      - 7
      - 3.92 to 4.07 nC
-     - -25.45 mV
+     - -24.66 mV
    * - tt_3v3_27c, codes 18 and 28
      - 72.03 nC
      - 111.93 nC
-     - 79.46 mV
+     - 79.74 mV
      - 6
      - 3.97 to 4.03 nC
-     - 31.61 mV
+     - 31.89 mV
 
 Typical curves
 --------------
@@ -553,10 +553,12 @@ through zero and code 31.
    :alt: DNL and INL against code, both polarities, three corners
 
 The channel waveform shows the cathodic phase at code 28, the anodic phase at
-code 18 and the balance pulses that follow. Each pulse starts and ends
-without a spike. The spike between the phases, with both enables low, comes
-from the source's split node being pulled under the electrode at the gap
-(design failures log), an open item in ``signoff/pending``.
+code 18 and the balance pulses that follow (run d18b088). Each pulse starts and
+ends without a spike. The spike between the phases in this picture, with both
+enables low, came from the source's split node being pulled under the
+electrode at the one-cycle gap (design failures log). With the two-cycle gap,
+in run 2565a91, the current with both enables low stays within -21 and +17 uA
+at every corner, the RET edges through the pin capacitance.
 
 .. image:: channel.png
    :alt: electrode current and capacitor voltage through one pulse and its balancing
@@ -728,7 +730,9 @@ delivered over the energy drawn from VDD, VDIG and the IBIAS pin in all
 scale and 2.5 V from 39.5% for the 200 us at ELEC alone to 37.6%, at every
 corner. The model bench of run d18b088, on the rebuilt drivers, gave
 ``fs_error_pct`` of at most 0.0068%, ``code1_error_pct`` of -1.10 to -2.16%
-and ``efficiency_pct`` of 37.52 to 37.65% at the three corners.
+and ``efficiency_pct`` of 37.52 to 37.65% at the three corners, and that of
+run 2565a91 ``fs_error_pct`` of at most 0.0068% and ``efficiency_pct`` of
+37.55 to 37.65%.
 
 .. list-table:: Model figures (sink / source)
    :header-rows: 1
@@ -960,7 +964,9 @@ up without VDIG holds the channel powered down.
 
 The supply current in power-down, IBIAS pin included, is 0.026 uA at
 ff_4v6_70c. Wake-up to within 2% of the settled full-scale current takes at
-most 4.70 us, at ss_2v5_0c in run d18b088. The wakeup bench releases power-down with code 31 and the ELEC
+most 4.37 us, at ss_2v5_0c in run 2565a91 (4.70 us in run d18b088, before the
+reference amplifiers' slew devices were shortened so that their bias lines come
+up sooner). The wakeup bench releases power-down with code 31 and the ELEC
 enable already present, so the electrode waits for the driver's settled flag.
 In the pulse sequence the cathodic code arrives half a cycle after power-down
 is released, and the enable half a cycle later.
