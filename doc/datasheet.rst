@@ -29,11 +29,13 @@ drivers that turn on fast and off slowly, and back again at the pulse end,
 half a cycle before the code is removed.
 
 A synthesisable SystemVerilog controller (``rtl/minstim_ctrl.sv``) sequences
-the pulse, reads the electrode through a readout amplifier and a ±50 mV window
-comparator, and issues small balance pulses of opposite polarity until the
-electrode capacitor is inside the window. In simulation it runs inside ngspice
-through d_cosim with Verilator. Through the stock OpenROAD flow on sky130hd it
-places as 469 cells in a core of 8,134 um2 (run d18b088).
+the pulse, reads the electrode through a readout amplifier and a window
+comparator whose thresholds are a nominal ±100 mV about VCM at VRO, about
+±50 mV at ELEC at the typical corner, and issues small balance pulses of
+opposite polarity until the electrode capacitor is inside the window. In
+simulation it runs inside ngspice through d_cosim with Verilator. Through the
+stock OpenROAD flow on sky130hd it places as 469 cells in a core of 8,134 um2
+(run d18b088).
 
 Block diagram
 -------------
@@ -205,7 +207,8 @@ pins, in the order of the subcircuit, connect to the controller as follows.
    * - CMP_HI, CMP_LO
      - VDIG
      - output
-     - ELEC more than 50 mV above or below RET at the last strobe
+     - ELEC beyond the upper (CMP_HI) or lower (CMP_LO) window edge at the
+       last strobe, about 50 mV from RET
    * - VDIG, VDD, GND
      - supply
      - supply
@@ -839,14 +842,28 @@ pulse's code and RET can be presented at that edge.
 
 Balancing repeats READ_RESET, READ_CONNECT, READ_DECIDE and BALANCE. At the
 end of READ_DECIDE the controller reads the held latch outputs. CMP_HI (ELEC
-more than 50 mV above RET) gives a sink pulse and CMP_LO a source pulse. A
-balance pulse carries 20 LSB for one cycle, which is 4 nC or 8 mV on 500 nF.
-After the first reading inside the window the controller gives two more
-pulses in the same direction back to back, then a confirming measurement, and
-returns to SLEEP with power-down asserted. With codes 28 and 18 in the channel
-bench of run d18b088, power-down followed the anodic phase by 240 us after six
-balance pulses at tt_3v3_27c, by 200 us after five at ss_2v5_0c and by 280 us
-after seven at ff_4v6_70c.
+above the upper window edge) gives a sink pulse and CMP_LO (ELEC below the
+lower edge) a source pulse. A balance pulse carries 20 LSB for one cycle,
+which is 4 nC or 8 mV on 500 nF. After the first reading inside the window the
+controller gives two more pulses in the same direction back to back, then a
+confirming measurement, and returns to SLEEP with power-down asserted. With
+codes 28 and 18 in the channel bench of run d18b088, power-down followed the
+anodic phase by 240 us after six balance pulses at tt_3v3_27c, by 200 us after
+five at ss_2v5_0c and by 280 us after seven at ff_4v6_70c.
+
+Each edge at ELEC is the bias block's 10 uA string current through res_high_po
+(VTH_HI - VCM or VCM - VTH_LO, 100 mV nominal) divided by the readout gain. The
+gain is a capacitor ratio and does not track the resistor, and the edges
+therefore move with the resistor corner and the temperature. The ±50 mV figure
+holds only near the typical corner. The window is wider at the slow,
+high-resistance corner. Design review finding 2 puts the upper edge at 56.2 mV
+at ELEC at ss, 0 C, and at ss_2v5_0c an electrode 55 mV from RET reads inside
+the window. At the fast corner at 2.5 V and 0 C the window is narrower, and
+45 mV reads outside. Both readings come from a measurement through the macro
+with every analog leaf extracted, filed as "Datasheet: the window comparator is
+not ±50 mV at ELEC at every corner". Its bench is not in the repository, and CI
+does not run it. The specification sets no tolerance on the window, and the
+residual rows that it serves are met at each of their corners (run 2565a91).
 
 Balancing gives up, asserts BAL_FAIL and powers down with RET grounded in any
 of these cases:
